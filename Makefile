@@ -1,0 +1,64 @@
+# =============================================================================
+# Makefile          build, extract and sign off the rh cells
+# =============================================================================
+
+PYTHON  ?= .venv/bin/python
+SIGNOFF ?= signoff
+CONFIG   = signoff/rhcells.toml
+
+VENV     = .venv
+STAGE    = $(PYTHON) -m iterchain.stage
+
+# The venv does not exist yet during set-up, and importing the package could
+# pull in its dependencies, so set-up runs the timer as a plain script.
+BOOT     = python3 iterchain/stage.py
+
+.DEFAULT_GOAL := all
+.PHONY: all test setup cells extract signoff unit clean
+
+# -----------------------------------------------------------------------------
+# Top level
+# -----------------------------------------------------------------------------
+
+# Later steps run in a sub-make, so they start only after set-up and stop at
+# the first failure, also under -j.
+all: setup
+	$(MAKE) --no-print-directory signoff
+
+test: setup
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory signoff
+
+# -----------------------------------------------------------------------------
+# Environment
+# -----------------------------------------------------------------------------
+
+setup: $(VENV)/.installed
+
+$(VENV)/bin/python:
+	$(BOOT) venv -- python3 -m venv $(VENV)
+
+$(VENV)/.installed: pyproject.toml | $(VENV)/bin/python
+	$(BOOT) setup -- $(VENV)/bin/python -m pip install --editable '.[test]'
+	touch $@
+
+# -----------------------------------------------------------------------------
+# Flow
+# -----------------------------------------------------------------------------
+
+cells:
+	$(STAGE) draw -- $(PYTHON) -m iterchain build
+
+extract: cells
+	$(STAGE) extract -- $(SIGNOFF) extract $(CONFIG)
+
+signoff: extract
+	@echo "==== open items (signoff/pending) ===="
+	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending)"; fi
+	$(STAGE) signoff -- $(SIGNOFF) run $(CONFIG)
+
+unit:
+	$(STAGE) unit -- $(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

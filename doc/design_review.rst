@@ -1,0 +1,267 @@
+.. ===========================================================================
+.. design_review.rst          design review findings and their cover
+.. ===========================================================================
+
+=======================
+Design review findings
+=======================
+
+1 First review
+==============
+
+The design review of the architecture found thirteen faults in the plan, each
+shown by a failing case. The plan was changed for every finding but the last,
+which stays open until the die's stages can be measured.
+
+At present the project holds the skeleton and one cell, rh_dlhq_1, with its
+layout, schematic, LEF and Verilog function model. That cell is in sign-off for
+drc, abutment, lvs, lef, original and pex. The characteriser, Liberty, the SEU
+testbench and study, the flip-flops, the routed test block and the die are not
+built yet. Where the check or test that covers a finding does not exist, the
+cover column names the row of signoff/pending that holds it.
+
+Table 1 lists the findings of the first review.
+
+.. list-table:: Table 1. Findings of the first review
+   :header-rows: 1
+   :widths: 4 14 8 30 26 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Cover
+   * - 1
+     - CI time budget
+     - serious
+     - Constraint tables of 4 by 4 points with 10-step bisections, each step
+       in its own ngspice process, came to about 19,200 runs over two
+       corners. Characterisation needed 170 to 350 core-minutes and the SEU
+       study 50 to 150, against 30 and 10 booked, so CI ran two to three
+       hours on 2 cores.
+     - Delay tables of 5 by 5 and constraint tables of 3 by 3 on the kit's
+       index values. Each search runs inside one ngspice process, bracketed
+       from the neighbouring point, in 5 steps. The SEU work is split into a
+       binding testbench and a study at the typical corner, and the budget is
+       105 core-minutes (the architecture, section 13).
+     - ``make test`` prints the core-minutes of every stage
+       (iterchain/stage.py, tests/test_stage.py), and doc/budget.rst holds the
+       measurement on two cores. The characterisation and SEU stages are not
+       built, so their figures wait under ``project:budget``,
+       ``project:characteriser`` and ``project:seu_study``.
+   * - 2
+     - Reset and set give the opposite Q
+     - serious
+     - A reset that pulls B and D low leaves the slave at (1, 0, 1, 0), so Q
+       is 1 after a clear while Liberty says 0. Three of the four central
+       cells fail the logic check.
+     - Reset pulls A and C low and set pulls B and D low (the architecture,
+       section 5.2).
+     - signoff's logic check, and a schematic-level testbench that holds
+       RESET_B low and expects Q at VSS. The cells are not built. Pending:
+       ``rhcells:logic:rh_dfrbpq_1``, ``rhcells:logic:rh_dfrbpq_2``,
+       ``rhcells:logic:rh_sdfrbpq_1``, ``rhcells:logic:rh_ddfrbpq_1``,
+       ``rhcells:logic:rh_dfsbpq_1``, ``rhcells:logic:rh_dllrq_1``.
+   * - 3
+     - Latch reset fights the open access devices
+     - serious
+     - rh_dllrq_1 with GATE_N low, D = 1 and RESET_B low ends with all four
+       nodes low and Q = 1, with crowbar current through the access devices.
+     - The access devices of a transparent storage cell are held off while
+       reset or set is asserted. The latch merges GATE_N with the reset and
+       the flip-flops merge the clock phases (the architecture, section 5.2).
+     - signoff's logic check with this vector, and a unit testbench of the
+       same case. Pending: ``rhcells:logic:rh_dllrq_1``, and for the
+       flip-flops the logic rows of finding 2.
+   * - 4
+     - Slave written through pass devices from the master
+     - serious
+     - With the master at (1, 0, 1, 0) and the slave at (0, 1, 0, 1), a rising
+       CLK joins opposite levels through four nMOS pass devices. All eight
+       nodes head low and mismatch decides the result. The master never holds
+       alone, so a missing master pull-up goes unnoticed.
+     - The slave is written through four inverters, each slave node from a
+       different master node (the architecture, section 5.2).
+     - A capture testbench on the extracted flip-flop with D toggling every
+       cycle at both corners, and the interlock_removed fault. Pending:
+       ``rhcells:logic:rh_dfrbpq_1``, ``project:fault:interlock_removed``.
+   * - 5
+     - Not enough wiring tracks in one row
+     - serious
+     - 13 nets cross the middle of an interleaved rh_dfrbpq_1 (8 storage
+       nodes, D, D_N, two clock phases and the reset) against about 9 tracks
+       on Metal1 and Metal2 in a 3.78 um row. rh_ddfrbpq_1 needs 17.
+     - Metal3 is allowed inside cells as OBS, every signal pin keeps a Via1 to
+       Via3 access stack, and the assembler counts the crossing nets before it
+       draws (the architecture, sections 4.2 and 6.2). Router branches move
+       to Metal4.
+     - Covered. The assembler's crossing count is tested in
+       tests/test_assembler.py, where a plan one track past the limit is
+       refused and a plan exactly at it is drawn. Every cell plan goes
+       through this count before it is drawn.
+   * - 6
+     - Datasheets built from signoff's report
+     - serious
+     - report.json is missing in a clean checkout and is emptied at the start
+       of every run, so datasheets built from it fail the rebuilt check on
+       every landing.
+     - ``make`` builds the datasheets from Liberty, the geometry measurement
+       and the study results in build/ (the architecture, section 6.5).
+     - Covered by the rule that no view is built from signoff's report. No
+       datasheet exists yet, and the datasheet step with its test for a
+       missing study result waits under ``project:datasheets``.
+   * - 7
+     - Pair hits on a transparent storage cell
+     - serious
+     - With CLK stopped low the master follows D, so an AC hit on it recovers
+       and pair_misses reads 4 on a correct cell.
+     - Each storage cell is hit only while it holds (the architecture,
+       section 8.1).
+     - The binding testbench on rh_dfrbpq_1 counting 0 misses, and a unit
+       case with one stopped level that counts the misses. Pending:
+       ``rhcells:spec:seu_pair_misses_rh_dfrbpq_1``, ``project:seu_bench``.
+   * - 8
+     - Clock-node hits untested
+     - serious for the study
+     - A 100 fC hit on CLK_P peaks at 1.55 mA and opens the slave's access
+       devices for about 100 ps. That is a full write when D differs from Q,
+       while single_flips still reads 0.
+     - The study hits the clock, enable and complement nodes with D equal to Q
+       and opposite, and compares the one-buffer rh_dfrbpq_1 with the
+       two-buffer rh_ddfrbpq_1 (the architecture, section 8.3).
+     - The study's report for rh_dfrbpq_1 and rh_ddfrbpq_1 in
+       doc/seu_study.rst. Pending: ``project:seu_study``.
+   * - 9
+     - Planted faults that do not fire
+     - serious
+     - nodes_adjacent named a row spacing_rh_dfrbpq_1 that does not exist.
+       interlock_removed leaves MA low and Q unchanged after a hit, so a
+       testbench that looks only at Q or at a full inversion misses it.
+     - The row is node_spacing_rh_dfrbpq_1. A flip is any storage node more
+       than 10 % from its rail 2 ns after the hit, or a changed Q
+       (the architecture, section 8.1).
+     - signoff's faults check, and a unit test of the testbench on the patched
+       schematic that expects at least one flip. Pending:
+       ``project:fault:interlock_removed``,
+       ``project:fault:nodes_adjacent``, ``project:seu_bench``.
+   * - 10
+     - Die clock running against the data
+     - serious, release 2
+     - A 128-register chain clocked from its far end through 16 or more
+       buffer stages puts its pad-side registers 0.7 to 2.3 ns from the mean
+       arrival, against 400 ps in signoff's clocks check, and breaks hold at
+       the chain entry.
+     - A balanced tree for each chain within 400 ps of the mean, hold proven
+       by signoff's timing at the fast corner, and kit delay cells where a hop
+       is short (the architecture, section 11.2).
+     - ``signoff run signoff/die.toml --only timing`` on the first routed
+       die. Pending: ``project:release2``.
+   * - 11
+     - Router layers against the tech LEF
+     - minor
+     - Metal3 branches and Metal4 trunks run against the preferred directions
+       of the tech LEF.
+     - Metal3 trunks run horizontally in the channels and Metal4 branches
+       vertically (the architecture, section 11.3).
+     - signoff's routing check on the die. Pending: ``project:release2``.
+   * - 12
+     - Test block may swap in kit cells
+     - minor
+     - OpenROAD's repair can replace rh_dfrbpq_1 by sg13g2_dfrbpq_1, which has
+       the same pins, and the routed block then no longer uses every cell.
+     - The kit counterparts are DONT_USE in the block (the architecture,
+       section 9).
+     - signoff's routed check. No routed block exists. Pending: the routed
+       row of each of the eight cells (``rhcells:routed:rh_dlhq_1`` to
+       ``rhcells:routed:rh_cfgq_1``).
+   * - 13
+     - Release 2 time not budgeted
+     - open
+     - Die DRC at 1.5 mm, LVS of about 30,000 transistors and block timing add
+       far more than the 15 core-minutes left in the hour.
+     - None yet. The release 2 issues measure the die's stages first
+       (the architecture, section 13).
+     - The core-minutes per stage that ``make test`` prints
+       (iterchain/stage.py, tests/test_stage.py), with the two-core
+       measurement in doc/budget.rst. The die stages do not exist. Pending:
+       ``project:release2``, ``project:budget``.
+
+2 Second review and project findings
+====================================
+
+A second review read the plan again and found two more cases. Both were found
+by reading the plan, and nothing was simulated, so the node behaviour given
+below is estimated from the circuit. The project adds one finding of its own (P1).
+
+Table 2 lists these findings. None of the cells that cases 2.1 and 2.2 concern
+exists yet.
+
+.. list-table:: Table 2. Findings of the second review and of the project
+   :header-rows: 1
+   :widths: 6 44 12 38
+
+   * - No.
+     - Finding
+     - Severity
+     - State
+   * - 2.1
+     - One hit on the internal reset node clears the hardened register
+     - serious
+     - Not built. Pending: ``project:review2:reset_node_hit``.
+   * - 2.2
+     - rh_cfgq_1 loads new data although DE is low at the clock edge
+     - serious
+     - Not built. Pending: ``project:review2:cfg_enable_hold``.
+   * - P1
+     - Latch storage node D is the data pin D
+     - serious for the latch schematics
+     - Fixed in rh_dlhq_1. Covered by its LVS and tests/test_plan.py.
+
+2.1 Reset node hit
+------------------
+
+rh_dfrbpq_1 holds Q = 1 with CLK stopped low and RESET_B = 1. In the plan the
+reset nMOS devices on A and C of both storage cells share one inverted RESET_B
+net (RST), which sits at 0. A p-drain strike of 100 fC on the output of that
+inverter drives RST high for tens of picoseconds, more than its small nMOS can
+sink. SA and SC are then pulled low together, which is the AC pair that flips a
+DICE cell, and Q falls and stays low. The binding testbench hits only storage
+nodes, so every row passes. rh_dllrq_1 fails in the same way, and so does
+rh_dfsbpq_1 through its set devices on B and D.
+
+The fix applies to every cell with reset or set (rh_dfrbpq_1, rh_dfrbpq_2,
+rh_sdfrbpq_1, rh_ddfrbpq_1, rh_dllrq_1 and rh_dfsbpq_1). The two reset (or
+set) pull-downs of each storage cell are driven from separate inverters placed
+at least 2.5 um apart, so one hit disturbs only one node. The outputs of both
+inverters are added to the nodes of the binding single-hit testbench, which
+puts them under the ``rhcells:spec:seu_single_flips_CELL`` rows of those cells
+(for example ``rhcells:spec:seu_single_flips_rh_dfrbpq_1``). Until the cells
+are built the case stays on ``project:review2:reset_node_hit``.
+
+2.2 Configuration register enable hold
+--------------------------------------
+
+In the plan rh_cfgq_1 gates its master access devices with CLK_N and DE, while
+the slave opens on every high CLK whatever DE is. The master is written while
+CLK is low and DE is high. If DE falls during that low phase after the master
+has already taken its neighbour's bit, the next rising edge still moves that
+bit into the slave, and the bank shifts a 17th time.
+
+The fix opens the master with CLK_N alone and places a multiplexer ahead of it
+that selects D when DE is high and the stored slave value when DE is low. The
+register then holds exactly when DE is low at the rising edge. The case stays
+on ``project:review2:cfg_enable_hold`` until rh_cfgq_1 is built.
+
+2.3 P1 Latch storage node names
+-------------------------------
+
+The plan names the latch storage nodes A, B, C and D, and the latch has a data
+pin D. SPICE names are case-insensitive and nets share one namespace with the
+ports of a subcircuit, so the node D and the pin D would be one net, and LVS
+would short the storage node to the input.
+
+The latch storage nodes are named LA, LB, LC and LD. The flip-flops keep MA to
+MD and SA to SD. This is covered by the LVS of rh_dlhq_1 in ``signoff run``
+and by tests/test_plan.py, which checks that the storage nodes of every
+schematic are distinct from its ports.

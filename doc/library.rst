@@ -1,0 +1,223 @@
+.. ===========================================================================
+.. library.rst                rhcells hardened register library
+.. ===========================================================================
+
+=================================
+rhcells SEU-hardened cell library
+=================================
+
+1 Design
+========
+
+rhcells is a library of SEU-hardened latches and flip-flops for IHP SG13G2.
+Every register stores its state in dual interlocked storage cells (DICE), as
+the 0.13 um register did in the thesis "Development of Single Event Upset
+hardened programmable logic devices in deep submicron CMOS" (sections
+"SEU-robust latch" and "Register layout for SEU robustness"). The cells are
+drawn in the kit's own row (CoreSite, 0.48 um by 3.78 um), so they abut
+sg13g2_stdcell in both flips and share its rows.
+
+Every transistor is an sg13_lv_nmos or sg13_lv_pmos at 1.2 V with L = 0.13 um
+and a straight gate. No enclosed or bent gate is drawn, and every width is at
+least 0.30 um, the smallest linear width that the thesis gives as tolerant to
+total ionizing dose at 0.13 um (section "Total Ionizing Dose hardening").
+
+Every cell must meet the limits below, at both corners and on the extracted
+netlist. A hit is a double-exponential current of 100 fC (5 ps rise, 50 ps
+fall) on one node of a storage cell while that cell holds.
+
+==================================  ===============================
+limit                               value
+==================================  ===============================
+storage-node spacing                at least 2.5 um
+device width                        at least 0.30 um
+single-node hits that flip a cell   0
+AC and BD pair hits that miss       0
+states held for 100 ns              2
+area (goal)                         at most 2.5 times the kit cell
+==================================  ===============================
+
+Node spacing is the smallest edge distance between the Activ areas (gates
+excluded) of the transistors whose source or drain lies on either of two
+nodes of one storage cell.
+
+2 Cells
+=======
+
+The library contains the eight cells below. The first four are the central
+cells and are built first. Each datasheet quotes the kit counterpart and also
+sg13g2_dfrbp_1 (52.62 um2), the reference chain of the die.
+
+============  =========================================  =======================  =======  ==========================  ==================
+cell          function                                   pins                     storage  kit counterpart (area um2)  state
+============  =========================================  =======================  =======  ==========================  ==================
+rh_dlhq_1     latch, transparent while GATE is high      D GATE Q                 1        sg13g2_dlhq_1 (30.84)       drawn, in sign-off
+rh_dfrbpq_1   rising-edge flip-flop, asynchronous reset  CLK D RESET_B Q          2        sg13g2_dfrbpq_1 (48.99)     not built
+rh_sdfrbpq_1  scan flip-flop, SCE selects SCD            CLK D SCD SCE RESET_B Q  2        sg13g2_sdfrbpq_1 (63.50)    not built
+rh_ddfrbpq_1  duplicated flip-flop                       CLK D0 D1 RESET_B Q0 Q1  2        none                        not built
+rh_dfrbpq_2   rh_dfrbpq_1 with double output drive       CLK D RESET_B Q          2        sg13g2_dfrbpq_2 (50.80)     not built
+rh_dfsbpq_1   rising-edge flip-flop, asynchronous set    CLK D SET_B Q            2        none                        not built
+rh_dllrq_1    latch, transparent while GATE_N is low,    D GATE_N RESET_B Q       1        sg13g2_dllrq_1 (29.03)      not built
+              asynchronous reset
+rh_cfgq_1     configuration register, loads D while DE   CLK D DE Q               2        none                        not built
+              is high, no reset
+============  =========================================  =======================  =======  ==========================  ==================
+
+rh_dlhq_1 has its layout, schematic, LEF and Verilog function model, and is in
+sign-off for drc, abutment, lvs, lef, original and pex. Its Liberty and SEU
+testbench follow with the characteriser.
+
+3 Row template
+==============
+
+The template below is measured from the kit's LEF and GDS and is the same for
+every cell.
+
+===============  ================================================================
+item             value
+===============  ================================================================
+site             CoreSite, 0.48 um by 3.78 um, cell width a whole number of sites
+rails            VSS and VDD on Metal1, 0.44 um wide, centred on y = 0 and
+                 y = 3.78 um
+substrate tie    pSD Activ strip under VSS across the full width, Cont on the
+                 site grid
+well tie         Activ strip under VDD across the full width, inside NWell
+NWell            y = 1.74 um to 0.39 um above the top edge, 0.24 um past both
+                 sides
+pins             Metal1 with Metal1.pin and a Metal1.text label, on the 0.48 um
+                 x grid where possible
+inner wiring     Metal1 horizontal, Metal2 vertical, Metal3 horizontal. Metal2
+                 and Metal3 are LEF OBS.
+access point     one per signal pin, a Via1 to Via3 stack on the 0.48 um x grid
+                 clear of the cell's Metal2 and Metal3
+boundary         prBoundary.boundary (189/4) equal to the cell outline
+===============  ================================================================
+
+Metal3 is needed inside the cells because about 13 nets cross the middle of an
+interleaved flip-flop, more than Metal1 and Metal2 carry in one row. The
+access point lets OpenROAD and the channel router reach every pin from Metal4.
+
+4 Storage cell
+==============
+
+A storage cell holds four nodes A, B, C and D. Node i is pulled up by a pMOS
+gated by node i-1 and pulled down by an nMOS gated by node i+1, counted round
+the ring. The cell is stable at (1, 0, 1, 0) and (0, 1, 0, 1), and the other
+three nodes restore a single disturbed node. Two nodes hit together can flip
+it, and every pair of nodes is vulnerable in one of the two states (the
+architecture, section 5.1), so the node spacing limit applies to all six
+pairs.
+
+Four nMOS access devices write the cell, A and C from the data and B and D
+from its complement. Only the nodes that go low need a strong write, because
+the interlock then pulls the other two up. The cell has 12 transistors, 8 in
+the interlock and 4 for access.
+
+Latch nodes are named LA, LB, LC and LD, and flip-flop nodes MA to MD (master)
+and SA to SD (slave). A latch node must not be called D, because SPICE would
+merge it with the data pin D.
+
+5 Circuits
+==========
+
+5.1 rh_dlhq_1
+-------------
+
+The latch has one storage cell with nodes LA to LD. GATE is buffered to CLK_N
+and then CLK_P, and D passes through two inverters to D_N and D_P. While GATE
+is high, four nMOS access devices on CLK_P write LA and LC from D_P and LB and
+LD from D_N. Q is driven by an inverter from LB, so Q equals LA.
+
+In the row the four nodes are separated by the gate buffer, the data inverters
+and the output inverter, which keeps every pair of storage-node diffusions at
+least 2.5 um apart. The latch has no reset and powers up in an unknown state,
+so its function is judged after the first write.
+
+5.2 rh_dfrbpq_1
+---------------
+
+The flip-flop has a master storage cell (MA to MD) and a slave storage cell
+(SA to SD). The master is written from D and D_N while CLK is low. While CLK
+is high the slave is written through four inverters, each fed from a
+different master node: SA from MB, SB from MC, SC from MD and SD from MA. The
+master nodes drive only gates, so the two cells never fight through a pass
+device, and a hit on one master node reaches only one slave node. Q is driven
+by an inverter from SB, so Q equals SA and the sampled D. The nodes of the two
+storage cells are interleaved in the row, each separated from its partners by
+circuitry of the other cell or by the clock and output buffers.
+
+While RESET_B is low, extra nMOS devices pull A and C of both storage cells
+low, which settles both at (0, 1, 0, 1) and gives Q = 0. The clock phases are
+merged with the reset, so the access devices of the transparent cell are held
+off while reset is asserted. Each reset pull-down has its own inverter from
+RESET_B, and the two inverters that serve one storage cell are placed at least
+2.5 um apart. A shared inverter must be avoided because one hit on its output
+pulls A and C low together and clears the register. The inverter outputs are
+added to the storage nodes in the binding single-hit testbench.
+
+5.3 rh_sdfrbpq_1
+----------------
+
+The scan flip-flop is rh_dfrbpq_1 with a multiplexer ahead of the master, which
+passes SCD when SCE is high and D when SCE is low. The reset is that of
+rh_dfrbpq_1, with a separate inverter for each reset pull-down and the two
+inverters of each storage cell at least 2.5 um apart.
+
+5.4 rh_ddfrbpq_1
+----------------
+
+The duplicated flip-flop follows the thesis register with two inputs, two
+outputs and two clock buffers. A and B of each storage cell are written from
+D0 (B from its complement) and C and D from D1. Each clock buffer drives the
+access devices of two nodes of each storage cell, so a hit on one buffer opens
+only half of them. Q0 and Q1 are driven from different slave nodes. In normal
+use D0 equals D1. The reset is that of rh_dfrbpq_1, with separate reset
+inverters at least 2.5 um apart.
+
+5.5 rh_dfrbpq_2
+---------------
+
+This cell is rh_dfrbpq_1 with an output inverter of double drive. The storage
+cells, the clocking and the separate reset inverters are the same.
+
+5.6 rh_dfsbpq_1
+---------------
+
+This cell is rh_dfrbpq_1 with a set in place of the reset. While SET_B is low,
+B and D of both storage cells are pulled low, which settles them at
+(1, 0, 1, 0) and gives Q = 1. Each set pull-down has its own inverter from
+SET_B, and the two inverters of each storage cell are placed at least 2.5 um
+apart. Their outputs are hit in the binding testbench as in rh_dfrbpq_1.
+
+5.7 rh_dllrq_1
+--------------
+
+This latch is rh_dlhq_1 with the gate inverted and a reset. It is transparent
+while GATE_N is low. While RESET_B is low, LA and LC are pulled low, which
+gives Q = 0, and GATE_N is merged with the reset so the access devices stay
+off. The two reset pull-downs are driven from separate inverters placed at
+least 2.5 um apart, and both outputs are hit in the binding testbench.
+
+5.8 rh_cfgq_1
+-------------
+
+The configuration register is a flip-flop without reset. Its master is opened
+by CLK_N alone and is fed through a multiplexer that selects D when DE is high
+and the stored slave value when DE is low. The register therefore holds
+exactly when DE is low at the rising edge, and DE has setup and hold against
+CLK like D. DE must not gate the master access devices, because a DE that
+falls while CLK is low would leave a loaded master that the next rising edge
+still transfers. The cell powers up in an unknown state, so its function is
+judged after the first write.
+
+6 Corners
+=========
+
+Release 1 signs off the library at the corners below.
+
+=================  =======  ======  ===========
+corner             process  VDD     temperature
+=================  =======  ======  ===========
+typ_1p20V_25C      tt       1.20 V  25 C
+slow_1p08V_125C    ss       1.08 V  125 C
+=================  =======  ======  ===========

@@ -1,0 +1,85 @@
+# =============================================================================
+# rules.py          assembler's own legality checks
+# =============================================================================
+
+import klayout.db as db
+
+WIDTH_SPACE = (
+    ("Activ",   "Act_a", "Act_b"),
+    ("GatPoly", "Gat_a", "Gat_b"),
+    ("Cont",    "Cnt_a", "Cnt_b"),
+    ("Metal1",  "M1_a",  "M1_b"),
+    ("Via1",    "V1_a",  "V1_b"),
+    ("Metal2",  "Mn_a",  "Mn_b"),
+    ("Via2",    "Vn_a",  "Vn_b"),
+    ("Metal3",  "Mn_a",  "Mn_b"),
+)
+
+AREAS = (("Metal1", "M1_d"), ("Metal2", "Mn_d"), ("Metal3", "Mn_d"))
+
+ENCLOSURES = (
+    ("Via1", "Metal1", "V1_c"),
+    ("Via1", "Metal2", "Vn_c"),
+    ("Via2", "Metal2", "Vn_c"),
+    ("Via2", "Metal3", "Vn_c"),
+)
+
+SHORTED = ("Metal1", "Metal2", "Metal3")
+
+
+class LayoutRuleError(Exception):
+    pass
+
+
+def check_layout(kit, canvas, cell, pitch):
+    errors = []
+
+    def report(rule, box, detail):
+        column = round((box.left + box.right) / 2 / pitch)
+        errors.append(f"{cell}: column {column}: {detail} ({rule}, at x = "
+                      f"{box.left / 1000:.3f} um, y = {box.bottom / 1000:.3f} um)")
+
+    def edge_pairs(pairs, rule, detail):
+        for pair in pairs.each():
+            report(rule, pair.bbox(), detail)
+
+    for layer, width_rule, space_rule in WIDTH_SPACE:
+        region = canvas.region(layer)
+        edge_pairs(region.width_check(kit.nm(width_rule)), width_rule, f"{layer} narrower than {width_rule}")
+        edge_pairs(region.space_check(kit.nm(space_rule)), space_rule, f"{layer} closer than {space_rule}")
+
+    for layer, area_rule in AREAS:
+        least = round(kit.rule(area_rule) * 1e6)
+        for polygon in canvas.region(layer).each():
+            if polygon.area() < least:
+                report(area_rule, polygon.bbox(), f"{layer} piece under {area_rule}")
+
+    for cut, metal, rule in ENCLOSURES:
+        outside = canvas.region(cut).sized(kit.nm(rule)) - canvas.region(metal)
+        for polygon in outside.each():
+            report(rule, polygon.bbox(), f"{cut} not enclosed by {metal}")
+
+    contacts = canvas.region("Cont")
+    activ, poly, metal1 = canvas.region("Activ"), canvas.region("GatPoly"), canvas.region("Metal1")
+    on_poly = contacts.interacting(poly) - contacts.interacting(activ)
+    on_activ = contacts.interacting(activ)
+    edge_pairs(on_poly.separation_check(activ, kit.nm("Cnt_e")), "Cnt_e", "Cont on GatPoly near Activ")
+    edge_pairs(on_activ.separation_check(poly, kit.nm("Cnt_f")), "Cnt_f", "Cont on Activ near GatPoly")
+    for polygon in (on_activ.sized(kit.nm("Cnt_c")) - activ).each():
+        report("Cnt_c", polygon.bbox(), "Cont not enclosed by Activ")
+    for polygon in (on_poly.sized(kit.nm("Cnt_d")) - poly).each():
+        report("Cnt_d", polygon.bbox(), "Cont not enclosed by GatPoly")
+    for polygon in (contacts - metal1).each():
+        report("Cnt_h", polygon.bbox(), "Cont not covered by Metal1")
+
+    for layer in SHORTED:
+        nets = canvas.nets(layer)
+        regions = {net: canvas.region(layer, net=net) for net in nets}
+        for index, first in enumerate(nets):
+            for second in nets[index + 1:]:
+                touching = regions[first].interacting(regions[second])
+                for polygon in touching.each():
+                    report("short", polygon.bbox(), f"{layer} joins {first} and {second}")
+
+    if errors:
+        raise LayoutRuleError("\n".join(errors[:20]))
