@@ -60,9 +60,9 @@ Table 1 lists the findings of the first review.
        section 5.2).
      - signoff's logic check, and a schematic-level testbench that holds
        RESET_B low and expects Q at VSS. The cells are not built. Pending:
-       ``rhcells:logic:rh_dfrbpq_1``, ``rhcells:logic:rh_dfrbpq_2``,
-       ``rhcells:logic:rh_sdfrbpq_1``, ``rhcells:logic:rh_ddfrbpq_1``,
-       ``rhcells:logic:rh_dfsbpq_1``, ``rhcells:logic:rh_dllrq_1``.
+       ``project:cell:rh_dfrbpq_1``, ``project:cell:rh_dfrbpq_2``,
+       ``project:cell:rh_sdfrbpq_1``, ``project:cell:rh_ddfrbpq_1``,
+       ``project:cell:rh_dfsbpq_1``, ``project:cell:rh_dllrq_1``.
    * - 3
      - Latch reset fights the open access devices
      - serious
@@ -72,7 +72,7 @@ Table 1 lists the findings of the first review.
        reset or set is asserted. The latch merges GATE_N with the reset and
        the flip-flops merge the clock phases (the architecture, section 5.2).
      - signoff's logic check with this vector, and a unit testbench of the
-       same case. Pending: ``rhcells:logic:rh_dllrq_1``, and for the
+       same case. Pending: ``project:cell:rh_dllrq_1``, and for the
        flip-flops the logic rows of finding 2.
    * - 4
      - Slave written through pass devices from the master
@@ -85,7 +85,7 @@ Table 1 lists the findings of the first review.
        different master node (the architecture, section 5.2).
      - A capture testbench on the extracted flip-flop with D toggling every
        cycle at both corners, and the interlock_removed fault. Pending:
-       ``rhcells:logic:rh_dfrbpq_1``, ``project:fault:interlock_removed``.
+       ``project:cell:rh_dfrbpq_1``, ``project:fault:interlock_removed``.
    * - 5
      - Not enough wiring tracks in one row
      - serious
@@ -172,9 +172,8 @@ Table 1 lists the findings of the first review.
        the same pins, and the routed block then no longer uses every cell.
      - The kit counterparts are DONT_USE in the block (the architecture,
        section 9).
-     - signoff's routed check. No routed block exists. Pending: the routed
-       row of each of the eight cells (``rhcells:routed:rh_dlhq_1`` to
-       ``rhcells:routed:rh_cfgq_1``).
+     - signoff's routed check. No routed block exists. Pending:
+       ``rhcells:routed``.
    * - 13
      - Release 2 time not budgeted
      - open
@@ -235,7 +234,7 @@ rh_sdfrbpq_1, rh_ddfrbpq_1, rh_dllrq_1 and rh_dfsbpq_1). The two reset (or
 set) pull-downs of each storage cell are driven from separate inverters placed
 at least 2.5 um apart, so one hit disturbs only one node. The outputs of both
 inverters are added to the nodes of the binding single-hit testbench, which
-puts them under the ``rhcells:spec:seu_single_flips_CELL`` rows of those cells
+puts them under the ``rhcells:spec:seu_single_flips_*`` rows of those cells
 (for example ``rhcells:spec:seu_single_flips_rh_dfrbpq_1``). Until the cells
 are built the case stays on ``project:review2:reset_node_hit``.
 

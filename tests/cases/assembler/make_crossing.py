@@ -1,0 +1,53 @@
+# =============================================================================
+# make_crossing.py          writes the crossing-count test cells
+# =============================================================================
+
+# Two banks of inverters; every net from the left bank crosses the empty gap
+# to the right bank, so the gap is crossed by exactly COUNT routed nets.
+
+from pathlib import Path
+
+HERE = Path(__file__).parent
+
+
+def crossing(count):
+    name = f"crossing_{count}"
+    inputs = " ".join(f"A{index}" for index in range(1, count + 1))
+    lines = [f"* {name}: written by make_crossing.py",
+             f".SUBCKT {name} {inputs} VDD VSS",
+             "*.PININFO " + " ".join(f"A{index}:I" for index in range(1, count + 1)) + " VDD:B VSS:B"]
+    for index in range(1, count + 1):
+        lines += [f"MNL{index} N{index} A{index} VSS VSS sg13_lv_nmos w=420.00n l=130.00n",
+                  f"MPL{index} N{index} A{index} VDD VDD sg13_lv_pmos w=420.00n l=130.00n",
+                  f"MNR{index} Y{index} N{index} VSS VSS sg13_lv_nmos w=420.00n l=130.00n",
+                  f"MPR{index} Y{index} N{index} VDD VDD sg13_lv_pmos w=420.00n l=130.00n"]
+    lines.append(".ENDS")
+    (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
+
+    n_row, p_row = [], []
+    column = 1
+    for side, out in (("L", "N"), ("R", "Y")):
+        for first in range(1, count + 1, 2):
+            second = first + 1
+            if second <= count:
+                n_row.append((column, f"{out}{first} MN{side}{first} VSS MN{side}{second} {out}{second}"))
+                p_row.append((column, f"{out}{first} MP{side}{first} VDD MP{side}{second} {out}{second}"))
+                column += 6
+            else:
+                n_row.append((column, f"{out}{first} MN{side}{first} VSS"))
+                p_row.append((column, f"{out}{first} MP{side}{first} VDD"))
+                column += 4
+        column += 4
+
+    text = [f"# {name}.py: written by make_crossing.py", "",
+            f"SITES = {column}", "",
+            "N_ROW = [", *[f"    ({first}, \"{stack}\")," for first, stack in n_row], "]", "",
+            "P_ROW = [", *[f"    ({first}, \"{stack}\")," for first, stack in p_row], "]", "",
+            "ROUTES = {", *[f"    \"N{index}\": {(index - 1) % 7 + 1}," for index in range(1, count + 1)], "}", "",
+            "PINS = []", ""]
+    (HERE / f"{name}.py").write_text("\n".join(text))
+
+
+if __name__ == "__main__":
+    crossing(7)
+    crossing(8)

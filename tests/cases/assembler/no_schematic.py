@@ -1,0 +1,7 @@
+# no_schematic.py: a plan without its schematic beside it
+
+SITES = 5
+N_ROW = [(1, "VSS MN1 Y")]
+P_ROW = [(1, "VDD MP1 Y")]
+ROUTES = {}
+PINS = ["A", "Y"]

@@ -1,0 +1,48 @@
+# =============================================================================
+# test_plan.py          every cell's schematic and plan
+# =============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from iterchain.kit import default_kit
+from iterchain.layout.assembler import assemble
+from iterchain.schematic import read_schematic
+
+ROOT = Path(__file__).parent.parent
+PLANS = sorted(path for path in (ROOT / "cells").glob("*/*.py") if path.stem == path.parent.name)
+LATCH_NODES = {"LA", "LB", "LC", "LD"}
+REGISTER_NODES = {f"{stage}{node}" for stage in "MS" for node in "ABCD"}
+
+
+def test_cells_exist():
+    assert [plan.stem for plan in PLANS][:1] == ["rh_dlhq_1"]
+
+
+@pytest.mark.parametrize("plan", PLANS, ids=lambda path: path.stem)
+def test_storage_nodes_are_not_ports(plan):
+    schematic = read_schematic(plan.with_suffix(".spice"), plan.stem)
+    nets = {net for device in schematic.devices.values()
+            for net in (device.drain, device.gate, device.source)}
+    storage = LATCH_NODES if LATCH_NODES <= nets else REGISTER_NODES
+    assert storage <= nets
+    assert not {net.upper() for net in storage} & {port.upper() for port in schematic.ports}
+
+
+@pytest.mark.parametrize("plan", PLANS, ids=lambda path: path.stem)
+def test_devices_are_linear_and_tid_wide(plan):
+    schematic = read_schematic(plan.with_suffix(".spice"), plan.stem)
+    for device in schematic.devices.values():
+        assert device.w >= 300 and device.w % 5 == 0, device.name
+        assert device.l == 130, device.name
+
+
+@pytest.mark.parametrize("plan", PLANS, ids=lambda path: path.stem)
+def test_plan_draws_with_pin_access(plan):
+    layout = assemble(default_kit(), plan)
+    schematic = read_schematic(plan.with_suffix(".spice"), plan.stem)
+    signals = [port for port in schematic.ports if port not in ("VDD", "VSS")]
+    assert sorted(layout.access) == sorted(signals)
+    for x, _ in layout.access.values():
+        assert x % 480 == 0
