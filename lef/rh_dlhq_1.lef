@@ -14,7 +14,7 @@ MACRO rh_dlhq_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 5.655 0.590 5.655 1.710 5.610 1.710 5.610 2.020 5.655 2.020 5.655 3.300 5.865 3.300 5.865 2.020 5.910 2.020 5.910 1.710 5.865 1.710 5.865 0.590 ;
+        POLYGON 5.655 0.590 5.655 1.570 5.610 1.570 5.610 1.880 5.655 1.880 5.655 3.300 5.865 3.300 5.865 1.880 5.910 1.880 5.910 1.570 5.865 1.570 5.865 0.590 ;
     END
   END D
   PIN GATE
@@ -53,70 +53,70 @@ MACRO rh_dlhq_1
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 12.330 1.075 12.330 1.385 12.630 1.385 12.630 1.335 13.105 1.335 13.105 1.125 12.630 1.125 12.630 1.075 ;
+      POLYGON 12.330 1.000 12.330 1.310 12.630 1.310 12.630 1.260 13.105 1.260 13.105 1.050 12.630 1.050 12.630 1.000 ;
       POLYGON 4.650 2.510 4.650 2.820 4.950 2.820 4.950 2.770 5.425 2.770 5.425 2.560 4.950 2.560 4.950 2.510 ;
-      POLYGON 8.490 1.075 8.490 1.385 8.790 1.385 8.790 1.335 9.265 1.335 9.265 1.125 8.790 1.125 8.790 1.075 ;
+      POLYGON 8.490 1.000 8.490 1.310 8.790 1.310 8.790 1.260 9.265 1.260 9.265 1.050 8.790 1.050 8.790 1.000 ;
       RECT 0.375 0.440 0.585 3.380 ;
       RECT 1.335 0.220 1.545 0.870 ;
       RECT 1.335 2.960 1.545 3.560 ;
       RECT 1.770 1.645 2.070 1.955 ;
-      RECT 10.935 0.500 11.145 0.930 ;
-      RECT 11.370 1.075 11.670 1.385 ;
-      RECT 11.895 0.500 12.105 3.380 ;
+      RECT 10.935 0.440 11.145 0.870 ;
+      RECT 11.370 1.000 11.670 1.310 ;
+      RECT 11.895 0.440 12.105 3.380 ;
       RECT 12.330 2.510 12.630 2.820 ;
-      RECT 12.855 0.220 13.065 0.930 ;
+      RECT 12.855 0.220 13.065 0.870 ;
       RECT 12.855 3.020 13.065 3.560 ;
       RECT 13.290 1.600 13.590 1.910 ;
-      RECT 14.775 0.500 14.985 0.930 ;
-      RECT 15.210 1.075 15.510 1.385 ;
-      RECT 15.735 0.500 15.945 3.380 ;
-      RECT 16.170 1.075 16.470 1.385 ;
+      RECT 14.775 0.440 14.985 0.870 ;
+      RECT 15.210 1.000 15.510 1.310 ;
+      RECT 15.735 0.440 15.945 3.380 ;
+      RECT 16.170 1.000 16.470 1.310 ;
       RECT 16.170 2.510 16.470 2.820 ;
-      RECT 16.695 0.220 16.905 0.930 ;
+      RECT 16.695 0.220 16.905 0.870 ;
       RECT 16.695 3.020 16.905 3.560 ;
       RECT 2.295 0.565 2.505 3.180 ;
-      RECT 3.255 0.500 3.465 0.930 ;
-      RECT 3.690 1.075 3.990 1.385 ;
-      RECT 4.215 0.500 4.425 3.380 ;
-      RECT 4.650 1.075 4.950 1.385 ;
-      RECT 5.175 0.220 5.385 0.930 ;
+      RECT 3.255 0.440 3.465 0.870 ;
+      RECT 3.690 1.000 3.990 1.310 ;
+      RECT 4.215 0.440 4.425 3.380 ;
+      RECT 4.650 1.000 4.950 1.310 ;
+      RECT 5.175 0.220 5.385 0.870 ;
       RECT 5.175 3.020 5.385 3.560 ;
-      RECT 6.135 0.610 6.345 3.180 ;
-      RECT 7.095 0.500 7.305 0.930 ;
-      RECT 7.530 1.075 7.830 1.385 ;
-      RECT 8.055 0.500 8.265 3.380 ;
+      RECT 6.135 0.610 6.345 3.210 ;
+      RECT 7.095 0.440 7.305 0.870 ;
+      RECT 7.530 1.000 7.830 1.310 ;
+      RECT 8.055 0.440 8.265 3.380 ;
       RECT 8.490 2.510 8.790 2.820 ;
-      RECT 9.015 0.220 9.225 0.930 ;
+      RECT 9.015 0.220 9.225 0.870 ;
       RECT 9.015 3.020 9.225 3.560 ;
-      RECT 9.450 1.710 9.750 2.020 ;
-      RECT 9.975 0.610 10.185 3.180 ;
+      RECT 9.450 1.910 9.750 2.220 ;
+      RECT 9.975 0.710 10.185 3.300 ;
     LAYER Metal2 ;
       RECT 0.380 0.600 0.580 1.320 ;
       RECT 1.820 0.815 2.020 1.945 ;
-      RECT 10.940 0.510 11.140 1.235 ;
-      RECT 11.420 0.335 11.620 1.375 ;
+      RECT 10.940 0.480 11.140 1.205 ;
+      RECT 11.420 0.335 11.620 1.300 ;
       RECT 11.900 2.520 12.100 3.240 ;
       RECT 12.380 2.170 12.580 2.895 ;
-      RECT 12.860 1.085 13.060 3.505 ;
+      RECT 12.860 1.010 13.060 3.505 ;
       RECT 13.340 1.610 13.540 2.545 ;
-      RECT 14.780 0.640 14.980 1.585 ;
-      RECT 15.260 0.335 15.460 1.375 ;
+      RECT 14.780 0.580 14.980 1.585 ;
+      RECT 15.260 0.335 15.460 1.300 ;
       RECT 15.740 2.935 15.940 3.660 ;
-      RECT 16.220 1.085 16.420 2.065 ;
+      RECT 16.220 1.010 16.420 2.065 ;
       RECT 16.220 2.410 16.420 3.135 ;
       RECT 2.300 0.235 2.500 0.955 ;
-      RECT 3.260 0.510 3.460 1.235 ;
-      RECT 3.740 0.335 3.940 1.375 ;
+      RECT 3.260 0.480 3.460 1.205 ;
+      RECT 3.740 0.335 3.940 1.300 ;
       RECT 4.220 1.560 4.420 2.280 ;
-      RECT 4.700 1.085 4.900 2.545 ;
+      RECT 4.700 1.010 4.900 2.545 ;
       RECT 5.180 2.520 5.380 3.505 ;
       RECT 6.140 1.080 6.340 1.800 ;
-      RECT 7.100 0.640 7.300 1.585 ;
-      RECT 7.580 0.335 7.780 1.375 ;
+      RECT 7.100 0.580 7.300 1.585 ;
+      RECT 7.580 0.335 7.780 1.300 ;
       RECT 8.060 2.040 8.260 2.760 ;
       RECT 8.540 1.775 8.740 2.810 ;
-      RECT 9.020 1.085 9.220 3.025 ;
-      RECT 9.500 1.290 9.700 2.015 ;
+      RECT 9.020 1.010 9.220 3.025 ;
+      RECT 9.500 1.295 9.700 2.210 ;
       RECT 9.980 0.600 10.180 1.320 ;
     LAYER Metal3 ;
       RECT 0.335 0.860 2.065 1.060 ;

@@ -525,10 +525,11 @@ class Assembler:
         x0, y0, x1, y1 = self.bridge_box(terminal, column, via)
         spacing = self.kit.nm("M1_b")
         probe = db.Region(db.Box(x0 - spacing, y0 - spacing, x1 + spacing, y1 + spacing))
+        others = db.Region()
         for box in self.canvas.on("Metal1"):
-            if box.net != terminal.net and probe.interacting(db.Region(db.Box(box.x0, box.y0, box.x1, box.y1))).count():
-                return False
-        return True
+            if box.net != terminal.net:
+                others.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+        return (probe & others).is_empty()
 
     def draw_bridge(self, terminal, column, via):
         x0, y0, x1, y1 = self.bridge_box(terminal, column, via)

@@ -8,13 +8,12 @@ rh_dlhq_1 schematic write and hold bench
 .param t_end={t_w2+4n}
 
 VDD vdd 0 {vsupply}
-VSS vss 0 0
 VG gate 0 pwl(0 {vsupply} 2n {vsupply} 2.05n 0 {t_w1} 0 {t_w1+50p} {vsupply} {t_w1+2n} {vsupply} {t_w1+2.05n} 0 {t_w2} 0 {t_w2+50p} {vsupply})
 VD d 0 pwl(0 0 1n 0 1.05n {vsupply} 3n {vsupply} 3.05n 0 {t_w1+3n} 0 {t_w1+3.05n} {vsupply} {t_w2+2n} {vsupply} {t_w2+2.05n} 0)
-X1 d gate q vdd vss rh_dlhq_1
-CQ q vss 5f
+X1 d gate q vdd 0 rh_dlhq_1
+CQ q 0 5f
 
-.tran 1p {t_end} 0 5p
+.tran 1p {t_end} 0 10p
 
 .meas tran tdq_rise trig v(d) val={vsupply/2} rise=1 targ v(q) val={vsupply/2} rise=1
 .meas tran q_write1 find v(q) at=1.95n
@@ -32,11 +31,9 @@ CQ q vss 5f
 .meas tran ld_hold0 find v(x1.ld) at={t_w2}
 .meas tran tgq_rise trig v(gate) val={vsupply/2} rise=2 targ v(q) val={vsupply/2} rise=2
 .meas tran tdq_fall trig v(d) val={vsupply/2} fall=2 targ v(q) val={vsupply/2} fall=2
-.meas tran q_end find v(q) at={t_end}
 
 .control
 set num_threads=1
-run
 .endc
 
 .end
