@@ -39,7 +39,7 @@ def test_plan_past_the_crossing_limit_is_refused(kit):
 # -----------------------------------------------------------------------------
 
 def test_device_too_wide_for_the_row_names_column_and_rule(kit):
-    with pytest.raises(PlanError, match=r"wide_nmos: column 2: MN1 W 900 nm .*NW_d"):
+    with pytest.raises(PlanError, match=r"wide_nmos: column 2: MN1 W 845 nm .*NW_d"):
         assemble(kit, CASES / "wide_nmos.py")
 
 
@@ -98,3 +98,25 @@ def test_touching_nets_are_a_short(kit):
 def test_off_grid_corner_is_refused(kit):
     with pytest.raises(ValueError, match="off the 5 nm grid"):
         Canvas(kit).add("Metal1", 0, 0, 162, 1000, "A")
+
+
+# -----------------------------------------------------------------------------
+# Row limits and uneven stacks
+# -----------------------------------------------------------------------------
+
+def test_device_filling_the_row_is_drawn(kit):
+    assemble(kit, CASES / "row_nmos.py")
+
+
+def test_shared_contacts_take_the_narrower_device_in_both_orders(kit):
+    layout = assemble(kit, CASES / "uneven.py")
+    narrow_top = 590 + 300 - kit.nm("Cnt_c")
+    for column in (3, 9):
+        tops = [box.y1 for box in layout.canvas.on("Cont")
+                if box.x0 < column * 480 < box.x1 and 590 < box.y0 < 1500]
+        assert tops and max(tops) <= narrow_top
+
+
+def test_garbled_schematic_names_the_line(kit):
+    with pytest.raises(SchematicError, match=r"garbled_schematic\.spice:3: cannot read parameter"):
+        assemble(kit, CASES / "garbled_schematic.py")

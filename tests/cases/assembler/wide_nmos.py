@@ -1,4 +1,4 @@
-# wide_nmos.py: the n row holds nMOS up to 0.84 um
+# wide_nmos.py: MN1 is one grid step wider than the n row holds (0.84 um)
 
 SITES = 5
 N_ROW = [(1, "VSS MN1 Y")]
