@@ -235,8 +235,55 @@ set) pull-downs of each storage cell are driven from separate inverters placed
 at least 2.5 um apart, so one hit disturbs only one node. The outputs of both
 inverters are added to the nodes of the binding single-hit testbench, which
 puts them under the ``rhcells:spec:seu_single_flips_*`` rows of those cells
-(for example ``rhcells:spec:seu_single_flips_rh_dfrbpq_1``). Until the cells
-are built the case stays on ``project:review2:reset_node_hit``.
+(for example ``rhcells:spec:seu_single_flips_rh_dfrbpq_1``).
+
+The case was simulated at schematic level in ngspice at the typical corner
+(tt, 1.2 V, 25 C) with tests/cases/review2/reset_hit.cir. None of the cells with
+reset exists, so the deck adds reset to a copy of the rh_dlhq_1 schematic. Two
+reset nMOS of W = 0.30 um pull LA and LC to VSS. In reset_hit_latch their gates
+share one RST net from a single inverter of RESET_B (nMOS 0.30 um, pMOS
+0.42 um, L 0.13 um), and in reset_split_latch each is driven by its own inverter
+of the same size. Both latches are written to Q = 1 and closed, with RESET_B = 1.
+A p-drain hit (double exponential, 5 ps rise and 50 ps fall) is then injected
+on RST, or on the LA inverter output of the split latch. A flip is judged 2 ns
+after the hit by the rule of finding 9.
+
+Table 3 lists the measured outcomes.
+
+.. list-table:: Table 3. Reset node hit on the latch schematic, tt, 1.2 V, 25 C
+   :header-rows: 1
+   :widths: 30 12 16 12 30
+
+   * - Reset drive
+     - Charge
+     - Peak on hit net
+     - Q after
+     - Outcome
+   * - Shared inverter
+     - 100 fC
+     - 2.22 V
+     - 0 V
+     - Flipped (LA = LC = 0, LB = LD = 1.2 V)
+   * - Shared inverter
+     - 13.3 fC
+     - 1.39 V
+     - 0 V
+     - Flipped
+   * - Shared inverter
+     - 12.9 fC
+     - 1.33 V
+     - 1.2 V
+     - Held
+   * - Separate inverters
+     - 100 fC
+     - 2.22 V
+     - 1.2 V
+     - Held, LA falls to 0.14 V and recovers
+
+The least charge that flips the shared net lies between 12.9 and 13.3 fC,
+bracketed by eight bisection steps between 0 and 100 fC. The fix with separate
+inverters holds the 100 fC hit. Until the cells are built the case stays on
+``project:review2:reset_node_hit``.
 
 2.2 Configuration register enable hold
 --------------------------------------

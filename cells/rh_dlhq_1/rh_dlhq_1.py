@@ -2,11 +2,12 @@
 # rh_dlhq_1.py          cell plan of the DICE latch
 # =============================================================================
 
-# Each storage node sits 8 columns from the next, with the gate buffer,
-# data inverters and output inverter between, so every pair of node
-# diffusions is more than 2.5 um apart.
+# The storage nodes sit 6 columns apart, with the data inverters and the
+# output inverter between them. A starred net pulls its two gates in to the
+# contact, so each node diffusion is 0.38 um wide and the next node's is
+# 2.5 um away.
 
-SITES = 36
+SITES = 32
 
 # -----------------------------------------------------------------------------
 # Rows: (first column, net device net ...)
@@ -14,18 +15,16 @@ SITES = 36
 
 N_ROW = [
     (1,  "CLK_N MN1 VSS MN2 CLK_P"),
-    (7,  "D_P MXA LA MNA VSS MN3 D_N"),
-    (15, "D_N MXB LB MNB VSS MN4 D_P"),
-    (23, "D_P MXC LC MNC VSS MN5 Q"),
-    (31, "D_N MXD LD MND VSS"),
+    (7,  "D_P MXA *LA MNA VSS MN3 D_N MXB *LB MNB VSS MN4 D_P MXC *LC MNC VSS MN5 Q"),
+    (27, "D_N MXD *LD MND VSS"),
 ]
 
 P_ROW = [
     (1,  "CLK_N MP1 VDD MP2 CLK_P"),
-    (9,  "LA MPA VDD MP3 D_N"),
-    (17, "LB MPB VDD MP4 D_P"),
-    (25, "LC MPC VDD MP5 Q"),
-    (33, "LD MPD VDD"),
+    (9,  "*LA MPA VDD MP3 D_N"),
+    (15, "*LB MPB VDD MP4 D_P"),
+    (21, "*LC MPC VDD MP5 Q"),
+    (29, "*LD MPD VDD"),
 ]
 
 # -----------------------------------------------------------------------------

@@ -92,6 +92,8 @@ class Slot:
     device: object = None
     end: bool = False
     height: int = 0
+    tight: bool = False
+    shift: int = 0
 
 
 @dataclass
@@ -162,7 +164,8 @@ class Assembler:
             if column in slots:
                 self.fail(column, f"{kind} row column is used twice")
             if offset % 2 == 0:
-                slots[column] = Slot("net", net=token, end=offset in (0, len(tokens) - 1))
+                slots[column] = Slot("net", net=token.lstrip("*"), end=offset in (0, len(tokens) - 1),
+                                     tight=token.startswith("*"))
                 continue
 
             device = self.schematic.devices.get(token)
@@ -173,11 +176,14 @@ class Assembler:
             if device.kind != kind:
                 self.fail(column, f"{token} is a {device.kind}MOS in the {kind} row")
             left, right = tokens[offset - 1], tokens[offset + 1]
-            if {left, right} != device.diffusion_nets():
+            if {left.lstrip("*"), right.lstrip("*")} != device.diffusion_nets():
                 self.fail(column, f"{token} joins {device.drain} and {device.source}, not {left} and {right}")
+            if left.startswith("*") and right.startswith("*"):
+                self.fail(column, f"{token} cannot hug both {left} and {right} (Cnt_f)")
             self.check_width(column, device)
             used.add(token)
-            slots[column] = Slot("gate", net=device.gate, device=device)
+            shift = -self.hug() if left.startswith("*") else self.hug() if right.startswith("*") else 0
+            slots[column] = Slot("gate", net=device.gate, device=device, shift=shift)
 
         for column in (first - 1, last + 1):
             neighbour = slots.get(column)
@@ -188,6 +194,12 @@ class Assembler:
             heights = [slots[side].device.w for side in (column - 1, column + 1)
                        if side in slots and slots[side].kind == "gate" and first <= side <= last]
             slots[column].height = min(heights)
+
+    def hug(self):
+        # a gate beside a starred net moves to the Cnt_f distance from its contact,
+        # which keeps that net's diffusion as narrow as the rules allow
+        least = self.kit.nm("Gat_a") // 2 + self.kit.nm("Cnt_f") + self.kit.nm("Cnt_a") // 2
+        return self.pitch - least
 
     def check_width(self, column, device):
         gate_length = self.kit.nm("Gat_a")
@@ -347,22 +359,31 @@ class Assembler:
         low, high = self.pad_rows(column)
 
         if n_gate and p_gate and n_gate.net == p_gate.net:
+            if n_gate.shift != p_gate.shift:
+                self.fail(column, f"{n_gate.device.name} and {p_gate.device.name} share a straight gate "
+                                  f"but hug different nets")
+            gate = x + n_gate.shift
             centre = self.snap((low + high) // 2)
-            add("GatPoly", x - half_gate, n_bottom, x + half_gate, p_top, n_gate.net)
-            self.draw_pad(column, centre, n_gate.net, n_gate.device.name, "np")
+            add("GatPoly", gate - half_gate, n_bottom, gate + half_gate, p_top, n_gate.net)
+            self.draw_pad(column, centre, n_gate.net, n_gate.device.name, gate)
             return
 
         if n_gate:
-            add("GatPoly", x - half_gate, n_bottom, x + half_gate, low, n_gate.net)
-            self.draw_pad(column, low, n_gate.net, n_gate.device.name, "n")
+            gate = x + n_gate.shift
+            add("GatPoly", gate - half_gate, n_bottom, gate + half_gate, low, n_gate.net)
+            self.draw_pad(column, low, n_gate.net, n_gate.device.name, gate)
         if p_gate:
-            add("GatPoly", x - half_gate, high, x + half_gate, p_top, p_gate.net)
-            self.draw_pad(column, high, p_gate.net, p_gate.device.name, "p")
+            gate = x + p_gate.shift
+            add("GatPoly", gate - half_gate, high, gate + half_gate, p_top, p_gate.net)
+            self.draw_pad(column, high, p_gate.net, p_gate.device.name, gate)
         if n_gate and p_gate:
-            pad = self.pad_size()[1]
-            if high - low - pad < self.kit.nm("Gat_b"):
+            poly, _, metal = self.pad_size()
+            if high - low - poly < self.kit.nm("Gat_b"):
                 self.fail(column, f"split gate pads of {n_gate.device.name} and {p_gate.device.name} "
                                   f"closer than Gat_b")
+            if high - low - metal < self.kit.nm("M1_b"):
+                self.fail(column, f"split gate pads of {n_gate.device.name} and {p_gate.device.name} "
+                                  f"closer than M1_b")
 
     def pad_size(self):
         contact = self.kit.nm("Cnt_a")
@@ -372,12 +393,14 @@ class Assembler:
         length = self.snap_even(-(-area // metal) + self.kit.grid)
         return poly, metal, max(metal, length)
 
-    def draw_pad(self, column, y, net, device, kind):
+    def draw_pad(self, column, y, net, device, gate):
         add = self.canvas.add
         x = self.x(column)
         contact = self.kit.nm("Cnt_a")
+        half_gate = self.kit.nm("Gat_a") // 2
         poly, metal_width, metal_height = self.pad_size()
-        add("GatPoly", x - poly // 2, y - poly // 2, x + poly // 2, y + poly // 2, net)
+        add("GatPoly", min(x - poly // 2, gate - half_gate), y - poly // 2,
+            max(x + poly // 2, gate + half_gate), y + poly // 2, net)
         add("Cont", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2, net)
         add("Metal1", x - metal_width // 2, y - metal_height // 2, x + metal_width // 2,
             y + metal_height // 2, net)

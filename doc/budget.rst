@@ -1,0 +1,87 @@
+.. ===========================================================================
+.. budget.rst          CI time per stage against the budget
+.. ===========================================================================
+
+===================
+CI time per stage
+===================
+
+1 Measurement
+=============
+
+CI must finish within 60 minutes on a 2-core machine, which is 120
+core-minutes. ``make test`` runs every stage through ``iterchain.stage``, which
+prints the wall time and the CPU time of the stage's processes in
+core-minutes.
+
+The figures below come from one run of ``taskset -c 0,1 bash .ci/run`` with
+HOME unset, in a clean clone of commit b25f6d3 with the locked files beside
+it, on this project's 8-core AMD EPYC machine pinned to cores 0 and 1. The
+run ended with SIGNOFF OPEN after 48 s of wall time.
+
+2 Stages
+========
+
+Table 1 compares each measured stage with the release 1 budget of the
+architecture, section 13. Only rh_dlhq_1 is built, so the figures cover one
+cell, with no Liberty, no SEU testbench, no study, no routed block and no
+faults.
+
+.. list-table:: Table 1. Measured stages against the budget
+   :header-rows: 1
+   :widths: 30 30 14 14 12
+
+   * - Budget stage
+     - Measured stages
+     - Wall (s)
+     - Measured (core-min)
+     - Budget (core-min)
+   * - install and unit tests
+     - venv, setup, unit (50 tests)
+     - 28.2
+     - 0.46
+     - 3
+   * - draw cells, write views, signoff extract
+     - draw, extract
+     - 1.3
+     - 0.03
+     - 2
+   * - characterisation, two corners
+     - not built
+     - n/a
+     - n/a
+     - 36
+   * - SEU study, typical corner
+     - not built
+     - n/a
+     - n/a
+     - 15
+   * - routed test block
+     - not built
+     - n/a
+     - n/a
+     - 8
+   * - signoff binding SEU testbenches
+     - not built
+     - n/a
+     - n/a
+     - 6
+   * - signoff run, other checks and faults
+     - signoff (one cell, no faults)
+     - 16.8
+     - 0.54
+     - 35
+   * - total release 1
+     -
+     - 46.3
+     - 1.03
+     - 105
+
+3 Notes
+=======
+
+The signoff stage took 0.54 core-minutes for drc, abutment, lvs, pex, lef,
+original, logic at two corners and the rebuilt LEF of one latch. The logic
+check at two corners was 11 s of it. The stages that are not built stay on the
+pending list under ``project:budget`` until the issue that builds each one
+measures it on two pinned cores.
