@@ -189,9 +189,11 @@ Table 1 lists the findings of the first review.
 2 Second review and project findings
 ====================================
 
-A second review read the plan again and found two more cases. Both were found
-by reading the plan, and nothing was simulated, so the node behaviour given
-below is estimated from the circuit. The project adds one finding of its own (P1).
+A second review read the plan again and found two more cases, both by reading
+the plan. Case 2.1 was then simulated at schematic level on a latch with
+reset added, as section 2.1 describes. Case 2.2 is a sequence of logic states
+and is argued from the circuit of the plan. The project adds one finding of its
+own (P1).
 
 Table 2 lists these findings. None of the cells that cases 2.1 and 2.2 concern
 exists yet.
