@@ -131,10 +131,12 @@ LD from D_N. Q is driven by an inverter from LB, so Q equals LA.
 In the row the four nodes are separated by the data inverters and the output
 inverter, and the gate buffer sits at the left end. The two gates beside each
 node contact are drawn at the Cnt_f distance from it, so each node diffusion is
-0.38 um wide. Neighbouring nodes are six columns (2.88 um) apart, which leaves
-2.50 um between their diffusions, and LC and LD are eight columns apart. The
-cell is 32 sites (15.36 um) wide, 58.06 um2, against 30.84 um2 for
-sg13g2_dlhq_1. The latch has no reset and powers up in an unknown state,
+0.38 um wide by construction. Neighbouring nodes are six columns (2.88 um)
+apart, which leaves 2.50 um between their diffusions, and LC and LD are eight
+columns apart. These distances follow from the plan and the rule values. The
+measured figure waits for the geometry testbench (row node_spacing_rh_dlhq_1).
+The cell is 32 sites (15.36 um) wide. Its area figure in ``signoff run`` is
+58.06 um2, against 30.84 um2 for sg13g2_dlhq_1. The latch has no reset and powers up in an unknown state,
 so its function is judged after the first write.
 
 5.2 rh_dfrbpq_1
