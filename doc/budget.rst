@@ -15,9 +15,9 @@ prints the wall time and the CPU time of the stage's processes in
 core-minutes.
 
 The figures below come from one run of ``taskset -c 0,1 bash .ci/run`` with
-HOME unset, in a clean clone of commit b25f6d3 with the locked files beside
+HOME unset, in a clean clone of commit 0ea71b4 with the locked files beside
 it, on this project's 8-core AMD EPYC machine pinned to cores 0 and 1. The
-run ended with SIGNOFF OPEN after 48 s of wall time.
+run ended with SIGNOFF OPEN after 42 s of wall time.
 
 2 Stages
 ========
@@ -38,12 +38,12 @@ faults.
      - Budget (core-min)
    * - install and unit tests
      - venv, setup, unit (50 tests)
-     - 28.2
-     - 0.46
+     - 22.5
+     - 0.37
      - 3
    * - draw cells, write views, signoff extract
      - draw, extract
-     - 1.3
+     - 1.5
      - 0.03
      - 2
    * - characterisation, two corners
@@ -68,20 +68,20 @@ faults.
      - 6
    * - signoff run, other checks and faults
      - signoff (one cell, no faults)
-     - 16.8
-     - 0.54
+     - 17.1
+     - 0.50
      - 35
    * - total release 1
      -
-     - 46.3
-     - 1.03
+     - 41.1
+     - 0.90
      - 105
 
 3 Notes
 =======
 
-The signoff stage took 0.54 core-minutes for drc, abutment, lvs, pex, lef,
+The signoff stage took 0.50 core-minutes for drc, abutment, lvs, pex, lef,
 original, logic at two corners and the rebuilt LEF of one latch. The logic
-check at two corners was 11 s of it. The stages that are not built stay on the
+check at two corners took 13 s of its wall time. The stages that are not built stay on the
 pending list under ``project:budget`` until the issue that builds each one
 measures it on two pinned cores.
