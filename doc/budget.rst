@@ -82,6 +82,6 @@ faults.
 
 The signoff stage took 0.50 core-minutes for drc, abutment, lvs, pex, lef,
 original, logic at two corners and the rebuilt LEF of one latch. The logic
-check at two corners took 13 s of its wall time. The stages that are not built stay on the
-pending list under ``project:budget`` until the issue that builds each one
-measures it on two pinned cores.
+check at two corners took 13 s of its wall time. The stages that are not built
+stay on the pending list under ``project:budget`` until the issue that builds
+each one measures it on two pinned cores.

@@ -61,12 +61,13 @@ def test_line_parses():
     assert float(match["cpu"]) >= 0.0
 
 
-def test_busy_child_shows_cpu():
-    # One second of CPU is needed, because the line rounds to 0.01 core-min
-    busy = "import time\nwhile time.process_time() < 1.0:\n    pass\n"
+def test_busy_child_matches_its_cpu_time():
+    # 2.4 s of CPU is 0.04 core-min, and the line rounds to 0.01 core-min, so
+    # a factor of 2 either way falls outside the band
+    busy = "import time\nwhile time.process_time() < 2.4:\n    pass\n"
     result = stage(sys.executable, "-c", busy)
     assert result.returncode == 0
-    assert float(summary(result)["cpu"]) > 0.0
+    assert 0.03 <= float(summary(result)["cpu"]) <= 0.05
 
 
 def test_empty_command_is_refused():
