@@ -96,10 +96,12 @@ Table 1 lists the findings of the first review.
        Via3 access stack, and the assembler counts the crossing nets before it
        draws (the architecture, sections 4.2 and 6.2). Router branches move
        to Metal4.
-     - Covered. The assembler's crossing count is tested in
-       tests/test_assembler.py, where a plan one track past the limit is
-       refused and a plan exactly at it is drawn. Every cell plan goes
-       through this count before it is drawn.
+     - The count is covered. It is tested in tests/test_assembler.py, where
+       a plan one track past the limit is refused and a plan exactly at it is
+       drawn, and every cell plan goes through it before it is drawn. The
+       assembler routes crossing nets on Metal3 alone, which offers 7 tracks
+       on the 0.48 um grid, so the flip-flops do not fit yet. Pending:
+       ``project:assembler:tracks``.
    * - 6
      - Datasheets built from signoff's report
      - serious

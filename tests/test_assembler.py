@@ -30,7 +30,7 @@ def test_plan_at_the_crossing_limit_is_drawn(kit):
 
 
 def test_plan_past_the_crossing_limit_is_refused(kit):
-    with pytest.raises(PlanError, match=r"crossing_8: column \d+: 8 nets cross .* offer 7 tracks"):
+    with pytest.raises(PlanError, match=r"crossing_8: column \d+: 8 nets cross .* Metal3 offers 7 tracks"):
         assemble(kit, CASES / "crossing_8.py")
 
 

@@ -253,13 +253,15 @@ class Assembler:
                 if index * row.SITE_WIDTH + metal3_width // 2 <= row.ROW_HEIGHT]
 
     def count_crossings(self):
+        # Metal1 holds the straps and gate pads, so every net that crosses a
+        # column boundary needs a Metal3 track of its own there
         spans = self.route_spans()
         capacity = len(self.tracks())
         for column in range(1, self.plan.sites - 1):
             crossing = sorted(net for net, (low, high) in spans.items() if low <= column < high)
             if len(crossing) > capacity:
                 self.fail(column, f"{len(crossing)} nets cross to column {column + 1} "
-                                  f"({' '.join(crossing)}), Metal1 and Metal3 offer {capacity} tracks")
+                                  f"({' '.join(crossing)}), Metal3 offers {capacity} tracks")
 
         for track in set(self.plan.routes.values()):
             if track not in self.tracks():
