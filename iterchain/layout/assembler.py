@@ -10,6 +10,8 @@ import klayout.db as db
 
 from iterchain.layout import row
 from iterchain.layout.canvas import Canvas
+from iterchain.layout.primitives import (contact_column, gate_pad, horizontal_wire, metal2_jump,
+                                         straight_gate, vertical_wire)
 from iterchain.layout.rules import check_layout
 from iterchain.schematic import read_schematic
 
@@ -311,18 +313,6 @@ class Assembler:
             return self.limits.n_bottom, self.limits.n_bottom + width
         return self.limits.p_top - width, self.limits.p_top
 
-    def contacts(self, x, low, high, net, layer_below):
-        contact = self.kit.nm("Cnt_a")
-        pitch = contact + self.kit.nm("Cnt_b")
-        enclosure = self.kit.nm("Cnt_c")
-        count = max(1, (high - low - 2 * enclosure - contact) // pitch + 1)
-        first = (low + high - (count - 1) * pitch - contact) // 2
-        first -= first % self.kit.grid
-        for index in range(count):
-            y = first + index * pitch
-            self.canvas.add("Cont", x - contact // 2, y, x + contact // 2, y + contact, net)
-        return first, first + (count - 1) * pitch + contact
-
     # ---- gates and pads ------------------------------------------------------
 
     def draw_gates(self):
@@ -352,9 +342,8 @@ class Assembler:
         return self.snap_up(low), self.snap(high)
 
     def draw_gate_column(self, column, n_gate, p_gate):
-        add = self.canvas.add
+        canvas = self.canvas
         x = self.x(column)
-        half_gate = self.kit.nm("Gat_a") // 2
         endcap = self.kit.nm("Gat_c")
         n_bottom = self.limits.n_bottom - endcap
         p_top = self.limits.p_top + endcap
@@ -366,17 +355,17 @@ class Assembler:
                                   f"but hug different nets")
             gate = x + n_gate.shift
             centre = self.snap((low + high) // 2)
-            add("GatPoly", gate - half_gate, n_bottom, gate + half_gate, p_top, n_gate.net)
+            straight_gate(canvas, gate, n_bottom, p_top, n_gate.net)
             self.draw_pad(column, centre, n_gate.net, n_gate.device.name, gate)
             return
 
         if n_gate:
             gate = x + n_gate.shift
-            add("GatPoly", gate - half_gate, n_bottom, gate + half_gate, low, n_gate.net)
+            straight_gate(canvas, gate, n_bottom, low, n_gate.net)
             self.draw_pad(column, low, n_gate.net, n_gate.device.name, gate)
         if p_gate:
             gate = x + p_gate.shift
-            add("GatPoly", gate - half_gate, high, gate + half_gate, p_top, p_gate.net)
+            straight_gate(canvas, gate, high, p_top, p_gate.net)
             self.draw_pad(column, high, p_gate.net, p_gate.device.name, gate)
         if n_gate and p_gate:
             poly, _, metal = self.pad_size()
@@ -396,16 +385,8 @@ class Assembler:
         return poly, metal, max(metal, length)
 
     def draw_pad(self, column, y, net, device, gate):
-        add = self.canvas.add
-        x = self.x(column)
-        contact = self.kit.nm("Cnt_a")
-        half_gate = self.kit.nm("Gat_a") // 2
-        poly, metal_width, metal_height = self.pad_size()
-        add("GatPoly", min(x - poly // 2, gate - half_gate), y - poly // 2,
-            max(x + poly // 2, gate + half_gate), y + poly // 2, net)
-        add("Cont", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2, net)
-        add("Metal1", x - metal_width // 2, y - metal_height // 2, x + metal_width // 2,
-            y + metal_height // 2, net)
+        _, metal_width, metal_height = self.pad_size()
+        gate_pad(self.canvas, self.x(column), y, gate, net, metal_width, metal_height)
         self.terminals.setdefault(net, []).append(Terminal(net, column, y, y, device=device, pad=True))
 
     def snap(self, value):
@@ -434,7 +415,7 @@ class Assembler:
                 if slot.kind != "net":
                     continue
                 low, high = self.diffusion_span(kind, column)
-                first, last = self.contacts(self.x(column), low, high, slot.net, "Activ")
+                first, last = contact_column(self.canvas, self.x(column), low, high, slot.net)
                 bottom, top = first - endcap, last + endcap
                 if slot.net == RAILS[kind]:
                     bottom, top = (0, top) if kind == "n" else (bottom, row.ROW_HEIGHT)
@@ -449,7 +430,6 @@ class Assembler:
                 self.strap_spans[(kind, column)] = (bottom, top, slot.net)
 
     def draw_straps(self):
-        add = self.canvas.add
         strap = self.strap_width()
         spans = self.strap_spans
         for (kind, column), (bottom, top, net) in sorted(spans.items()):
@@ -458,8 +438,7 @@ class Assembler:
             if kind == "n" and ("p", column) in spans and spans[("p", column)][2] == net \
                     and net not in RAILS.values():
                 top = spans[("p", column)][1]
-            x = self.x(column)
-            add("Metal1", x - strap // 2, bottom, x + strap // 2, top, net)
+            vertical_wire(self.canvas, "Metal1", self.x(column), bottom, top, strap, net)
             if net not in RAILS.values():
                 self.terminals.setdefault(net, []).append(Terminal(net, column, bottom, top))
 
@@ -561,14 +540,7 @@ class Assembler:
         self.canvas.add("Metal1", x0, y0, x1, y1, terminal.net)
 
     def place_stub(self, column, interval, via, y, net):
-        add = self.canvas.add
-        x = self.x(column)
-        half = self.kit.nm("Mn_a") // 2
-        cut = self.kit.nm("V1_a") // 2
-        add("Metal2", x - half, interval[0], x + half, interval[1], net)
-        add("Via1", x - cut, via - cut, x + cut, via + cut, net)
-        cut = self.kit.nm("Vn_a") // 2
-        add("Via2", x - cut, y - cut, x + cut, y + cut, net)
+        metal2_jump(self.canvas, self.x(column), interval[0], interval[1], via, y, net)
         self.stubs.setdefault(column, []).append((net, interval[0], interval[1]))
 
     def draw_track(self, net, y, columns):
@@ -579,7 +551,7 @@ class Assembler:
         if high - low < least:
             grow = self.snap_up((least - (high - low) + 1) // 2)
             low, high = low - grow, high + grow
-        self.canvas.add("Metal3", low, y - half, high, y + half, net)
+        horizontal_wire(self.canvas, "Metal3", low, high, y, 2 * half, net)
 
     # ---- pins ----------------------------------------------------------------
 

@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+from iterchain.layout.primitives import horizontal_wire, tie_strip
+
 # -----------------------------------------------------------------------------
 # Row template, nm, measured from sg13g2_stdcell
 # -----------------------------------------------------------------------------
@@ -44,15 +46,9 @@ def row_limits(kit):
 # -----------------------------------------------------------------------------
 
 def draw_row(canvas, width):
-    kit = canvas.kit
-    contact = kit.nm("Cnt_a")
-
     for net, y in (("VSS", 0), ("VDD", ROW_HEIGHT)):
-        canvas.add("Metal1", 0, y - RAIL_HALF, width, y + RAIL_HALF, net)
-        canvas.add("Activ", 0, y - TIE_ACTIV_HALF, width, y + TIE_ACTIV_HALF, net)
-        for site in range(width // SITE_WIDTH):
-            x = site * SITE_WIDTH + SITE_WIDTH // 2
-            canvas.add("Cont", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2, net)
+        horizontal_wire(canvas, "Metal1", 0, width, y, 2 * RAIL_HALF, net)
+        tie_strip(canvas, y, width, TIE_ACTIV_HALF, SITE_WIDTH, net)
 
     canvas.add("pSD", -PSD_OVERHANG, -TIE_PSD_HALF, width + PSD_OVERHANG, TIE_PSD_HALF)
     canvas.add("pSD", -PSD_OVERHANG, PSD_P_BOTTOM, width + PSD_OVERHANG, PSD_P_TOP)

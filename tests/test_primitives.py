@@ -1,0 +1,36 @@
+# =============================================================================
+# test_primitives.py          contact columns and gate pads
+# =============================================================================
+
+import pytest
+
+from iterchain.kit import default_kit
+from iterchain.layout.canvas import Canvas
+from iterchain.layout.primitives import contact_column, gate_pad
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return default_kit()
+
+
+def two_contacts_height(kit):
+    return 2 * kit.nm("Cnt_c") + 2 * kit.nm("Cnt_a") + kit.nm("Cnt_b")
+
+
+@pytest.mark.parametrize("extra, count", [(0, 2), (-5, 1)])
+def test_contact_column_fills_the_diffusion(kit, extra, count):
+    canvas = Canvas(kit)
+    height = two_contacts_height(kit) + extra
+    first, last = contact_column(canvas, 480, 590, 590 + height, "A")
+    contacts = canvas.on("Cont")
+    assert len(contacts) == count
+    assert first - 590 >= kit.nm("Cnt_c") and 590 + height - last >= kit.nm("Cnt_c")
+
+
+def test_gate_pad_reaches_a_moved_gate(kit):
+    canvas = Canvas(kit)
+    gate_pad(canvas, 960, 1500, 960 + 225, "G", 300, 310)
+    poly = canvas.region("GatPoly").bbox()
+    assert poly.right == 960 + 225 + kit.nm("Gat_a") // 2
+    assert poly.left == 960 - 150
