@@ -315,3 +315,51 @@ The latch storage nodes are named LA, LB, LC and LD. The flip-flops keep MA to
 MD and SA to SD. This is covered by the LVS of rh_dlhq_1 in ``signoff run``
 and by tests/test_plan.py, which checks that the storage nodes of every
 schematic are distinct from its ports.
+
+3 Review of the project's amendments
+====================================
+
+The project changed the plan in three places: the latch storage nodes are
+named LA to LD (A1), the latch buffers its data input through D_N to D_P (A2),
+and the assembler draws one 0.48 um column per contact or gate and routes
+every crossing net on its own Metal3 track (A3). One fresh reviewer, given
+only the requirements and the plan with these amendments, found no fault in
+A1 or A2 and three in A3. Table 4 lists them.
+
+.. list-table:: Table 4. Findings of the review of the amendments
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 3.1
+     - rh_dfrbpq_1 needs about 13 nets across its middle and rh_ddfrbpq_1
+       about 17, while Metal3 on the 0.48 um grid offers 7 tracks, so six of
+       the eight cells are refused.
+     - serious
+     - Count and route Metal1 tracks between the pad rows and over the
+       diffusions together with Metal3, and run the crossing count on every
+       cell plan before it is merged.
+     - Not fixed. Pending: ``project:assembler:tracks``.
+   * - 3.2
+     - With one 0.48 um column for every contact and gate, the n row of
+       rh_dfrbpq_1 (about 32 nMOS in at least four diffusion strips) needs
+       about 71 columns, 34.08 um and 128.8 um2, against the goal of
+       122.5 um2.
+     - serious
+     - Draw gates at the least contacted pitch (0.51 um) and keep only the
+       pin columns on the 0.48 um grid.
+     - Not fixed. rh_dlhq_1 meets its goal (58.06 um2 against 77.1 um2).
+       Pending: ``project:assembler:pitch``.
+   * - 3.3
+     - The crossing count allows 7 nets at a column, and a pin in such a
+       column is left with no room for a Via2 and Via3 landing.
+     - minor
+     - Check every pin's Via1 to Via3 stack before the cell is written.
+     - Already handled. The assembler searches every pin column for a stack
+       clear of its own Metal2 and Metal3 and refuses the plan otherwise,
+       tested in tests/test_assembler.py (pin_blocked) and for every cell in
+       tests/test_plan.py.

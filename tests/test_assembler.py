@@ -120,3 +120,8 @@ def test_shared_contacts_take_the_narrower_device_in_both_orders(kit):
 def test_garbled_schematic_names_the_line(kit):
     with pytest.raises(SchematicError, match=r"garbled_schematic\.spice:3: cannot read parameter"):
         assemble(kit, CASES / "garbled_schematic.py")
+
+
+def test_pin_under_every_track_is_refused(kit):
+    with pytest.raises(PlanError, match=r"pin_blocked: column 20: pin A7 has no Via1 to Via3 access point"):
+        assemble(kit, CASES / "pin_blocked.py")
