@@ -10,10 +10,10 @@ from pathlib import Path
 HERE = Path(__file__).parent
 
 
-def crossing(count):
-    name = f"crossing_{count}"
+def crossing(count, name=None, pins=(), note="written by make_crossing.py"):
+    name = name or f"crossing_{count}"
     inputs = " ".join(f"A{index}" for index in range(1, count + 1))
-    lines = [f"* {name}: written by make_crossing.py",
+    lines = [f"* {name}: {note}",
              f".SUBCKT {name} {inputs} VDD VSS",
              "*.PININFO " + " ".join(f"A{index}:I" for index in range(1, count + 1)) + " VDD:B VSS:B"]
     for index in range(1, count + 1):
@@ -39,15 +39,16 @@ def crossing(count):
                 column += 4
         column += 4
 
-    text = [f"# {name}.py: written by make_crossing.py", "",
+    text = [f"# {name}.py: {note}", "",
             f"SITES = {column}", "",
             "N_ROW = [", *[f"    ({first}, \"{stack}\")," for first, stack in n_row], "]", "",
             "P_ROW = [", *[f"    ({first}, \"{stack}\")," for first, stack in p_row], "]", "",
             "ROUTES = {", *[f"    \"N{index}\": {(index - 1) % 7 + 1}," for index in range(1, count + 1)], "}", "",
-            "PINS = []", ""]
+            f"PINS = {list(pins)!r}".replace("'", '"'), ""]
     (HERE / f"{name}.py").write_text("\n".join(text))
 
 
 if __name__ == "__main__":
     crossing(7)
     crossing(8)
+    crossing(7, "pin_blocked", ["A7"], "written by make_crossing.py, pin A7 lies under all seven tracks")

@@ -1,4 +1,4 @@
-# pin_blocked.py: crossing_7 with pin A7 where all seven tracks pass
+# pin_blocked.py: written by make_crossing.py, pin A7 lies under all seven tracks
 
 SITES = 53
 
