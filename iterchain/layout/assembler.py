@@ -16,7 +16,7 @@ from iterchain.layout.rules import check_layout
 from iterchain.schematic import read_schematic
 
 RAILS = {"n": "VSS", "p": "VDD"}
-PLAN_KEYS = {"N_ROW", "P_ROW", "ROUTES", "PINS", "SITES", "SHIFT"}
+PLAN_KEYS = {"N_ROW", "P_ROW", "ROUTES", "PINS", "SITES"}
 
 
 class PlanError(Exception):
@@ -36,7 +36,6 @@ class Plan:
     routes: dict
     pins: list
     sites: int
-    shift: dict
 
 
 def read_plan(path):
@@ -76,11 +75,8 @@ def read_plan(path):
     sites = values["SITES"]
     if not isinstance(sites, int) or sites < 2:
         raise PlanError(f"{path}: SITES must be a whole number of sites")
-    shift = values.get("SHIFT", {})
-    if not isinstance(shift, dict) or not all(value in (-1, 1) for value in shift.values()):
-        raise PlanError(f"{path}: SHIFT must map devices to -1 or 1")
 
-    return Plan(path, path.stem, rows["N_ROW"], rows["P_ROW"], dict(routes), list(pins), sites, dict(shift))
+    return Plan(path, path.stem, rows["N_ROW"], rows["P_ROW"], dict(routes), list(pins), sites)
 
 
 # -----------------------------------------------------------------------------
@@ -94,7 +90,6 @@ class Slot:
     device: object = None
     end: bool = False
     height: int = 0
-    tight: bool = False
     shift: int = 0
 
 
@@ -166,8 +161,7 @@ class Assembler:
             if column in slots:
                 self.fail(column, f"{kind} row column is used twice")
             if offset % 2 == 0:
-                slots[column] = Slot("net", net=token.lstrip("*"), end=offset in (0, len(tokens) - 1),
-                                     tight=token.startswith("*"))
+                slots[column] = Slot("net", net=token.lstrip("*"), end=offset in (0, len(tokens) - 1))
                 continue
 
             device = self.schematic.devices.get(token)
@@ -479,12 +473,7 @@ class Assembler:
         else:
             via = min(max(y, terminal.low + reach), terminal.high - reach)
 
-        order = [0]
-        preferred = self.plan.shift.get(terminal.device)
-        if preferred:
-            order = [preferred]
-        elif terminal.pad:
-            order = [0, 1, -1]
+        order = [0, 1, -1] if terminal.pad else [0]
 
         for offset in order:
             column = terminal.column + offset
