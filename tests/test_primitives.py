@@ -30,7 +30,7 @@ def test_contact_column_fills_the_diffusion(kit, extra, count):
 
 def test_gate_pad_reaches_a_moved_gate(kit):
     canvas = Canvas(kit)
-    gate_pad(canvas, 960, 1500, 960 + 225, "G", 300, 310)
+    gate_pad(canvas, 960, 1500, 960 + 225, "G")
     poly = canvas.region("GatPoly").bbox()
     assert poly.right == 960 + 225 + kit.nm("Gat_a") // 2
     assert poly.left == 960 - 150

@@ -10,8 +10,8 @@ import klayout.db as db
 
 from iterchain.layout import row
 from iterchain.layout.canvas import Canvas
-from iterchain.layout.primitives import (contact_column, gate_pad, horizontal_wire, metal2_jump,
-                                         straight_gate, vertical_wire)
+from iterchain.layout.primitives import (contact_column, gate_pad, horizontal_wire, least_length,
+                                         metal2_jump, pad_size, straight_gate, vertical_wire)
 from iterchain.layout.rules import check_layout
 from iterchain.schematic import read_schematic
 
@@ -362,7 +362,7 @@ class Assembler:
             straight_gate(canvas, gate, high, p_top, p_gate.net)
             self.draw_pad(column, high, p_gate.net, p_gate.device.name, gate)
         if n_gate and p_gate:
-            poly, _, metal = self.pad_size()
+            poly, _, metal = pad_size(self.kit)
             if high - low - poly < self.kit.nm("Gat_b"):
                 self.fail(column, f"split gate pads of {n_gate.device.name} and {p_gate.device.name} "
                                   f"closer than Gat_b")
@@ -370,17 +370,8 @@ class Assembler:
                 self.fail(column, f"split gate pads of {n_gate.device.name} and {p_gate.device.name} "
                                   f"closer than M1_b")
 
-    def pad_size(self):
-        contact = self.kit.nm("Cnt_a")
-        poly = contact + 2 * self.kit.nm("Cnt_d")
-        metal = max(poly, contact + 2 * self.kit.nm("M1_c1"))
-        area = round(self.kit.rule("M1_d") * 1e6)
-        length = self.snap_even(-(-area // metal) + self.kit.grid)
-        return poly, metal, max(metal, length)
-
     def draw_pad(self, column, y, net, device, gate):
-        _, metal_width, metal_height = self.pad_size()
-        gate_pad(self.canvas, self.x(column), y, gate, net, metal_width, metal_height)
+        gate_pad(self.canvas, self.x(column), y, gate, net)
         self.terminals.setdefault(net, []).append(Terminal(net, column, y, y, device=device, pad=True))
 
     def snap(self, value):
@@ -389,17 +380,13 @@ class Assembler:
     def snap_up(self, value):
         return -(-value // self.kit.grid) * self.kit.grid
 
-    def snap_even(self, value):
-        step = 2 * self.kit.grid
-        return -(-value // step) * step
-
     # ---- diffusion straps ----------------------------------------------------
 
     def compute_straps(self):
         strap = self.strap_width()
         endcap = self.kit.nm("M1_c1")
         spacing = self.kit.nm("M1_b")
-        least = self.snap_up(-(-round(self.kit.rule("M1_d") * 1e6) // strap))
+        least = least_length(self.kit, "M1_d", strap)
         floor = row.RAIL_HALF + spacing
         ceiling = row.ROW_HEIGHT - row.RAIL_HALF - spacing
 
@@ -490,14 +477,17 @@ class Assembler:
         self.fail(terminal.column, f"no room for the Metal2 jump of {terminal.net} "
                                    f"({terminal.device or 'strap'}) to its track (Mn_b)")
 
-    def stub_interval(self, via, y):
-        reach = self.via_reach()
-        low, high = min(via, y) - reach, max(via, y) + reach
-        least = self.snap_up(-(-round(self.kit.rule("Mn_d") * 1e6) // self.kit.nm("Mn_a")))
+    def grow_to_area(self, low, high):
+        least = least_length(self.kit, "Mn_d", self.kit.nm("Mn_a"))
         if high - low < least:
             grow = self.snap_up((least - (high - low) + 1) // 2)
             low, high = low - grow, high + grow
         return low, high
+
+    def stub_interval(self, via, y):
+        reach = self.via_reach()
+        low, high = min(via, y) - reach, max(via, y) + reach
+        return self.grow_to_area(low, high)
 
     def stub_fits(self, column, interval, net):
         spacing = self.kit.nm("Mn_b")
@@ -535,11 +525,7 @@ class Assembler:
     def draw_track(self, net, y, columns):
         reach = self.kit.nm("Vn_a") // 2 + self.kit.nm("Vn_c1")
         half = self.kit.nm("Mn_a") // 2
-        low, high = self.x(min(columns)) - reach, self.x(max(columns)) + reach
-        least = self.snap_up(-(-round(self.kit.rule("Mn_d") * 1e6) // self.kit.nm("Mn_a")))
-        if high - low < least:
-            grow = self.snap_up((least - (high - low) + 1) // 2)
-            low, high = low - grow, high + grow
+        low, high = self.grow_to_area(self.x(min(columns)) - reach, self.x(max(columns)) + reach)
         horizontal_wire(self.canvas, "Metal3", low, high, y, 2 * half, net)
 
     # ---- pins ----------------------------------------------------------------

@@ -22,15 +22,30 @@ def contact_column(canvas, x, low, high, net):
     return first, first + (count - 1) * pitch + contact
 
 
+def least_length(kit, area_rule, width):
+    area = round(kit.rule(area_rule) * 1e6)
+    length = -(-area // width)
+    return -(-length // kit.grid) * kit.grid
+
+
+def pad_size(kit):
+    contact = kit.nm("Cnt_a")
+    poly = contact + 2 * kit.nm("Cnt_d")
+    metal = max(poly, contact + 2 * kit.nm("M1_c1"))
+    step = 2 * kit.grid
+    length = -(-(least_length(kit, "M1_d", metal) + kit.grid) // step) * step
+    return poly, metal, max(metal, length)
+
+
 def straight_gate(canvas, x, bottom, top, net):
     half = canvas.kit.nm("Gat_a") // 2
     return canvas.add("GatPoly", x - half, bottom, x + half, top, net)
 
 
-def gate_pad(canvas, x, y, gate, net, metal_width, metal_height):
+def gate_pad(canvas, x, y, gate, net):
     kit = canvas.kit
     contact = kit.nm("Cnt_a")
-    poly = contact + 2 * kit.nm("Cnt_d")
+    poly, metal_width, metal_height = pad_size(kit)
     half_gate = kit.nm("Gat_a") // 2
     canvas.add("GatPoly", min(x - poly // 2, gate - half_gate), y - poly // 2,
                max(x + poly // 2, gate + half_gate), y + poly // 2, net)
