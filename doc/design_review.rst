@@ -186,7 +186,7 @@ Table 1 lists the findings of the first review.
      - The core-minutes per stage that ``make test`` prints
        (iterchain/stage.py, tests/test_stage.py), with the two-core
        measurement in doc/budget.rst. The die stages do not exist. Pending:
-       ``project:release2``, ``project:budget``.
+       ``project:release2:budget``, ``project:budget``.
 
 2 Second review and project findings
 ====================================
@@ -322,9 +322,9 @@ schematic are distinct from its ports.
 The project changed the plan in three places: the latch storage nodes are
 named LA to LD (A1), the latch buffers its data input through D_N to D_P (A2),
 and the assembler draws one 0.48 um column per contact or gate and routes
-every crossing net on its own Metal3 track (A3). One fresh reviewer, given
-only the requirements and the plan with these amendments, found no fault in
-A1 or A2 and three in A3. Table 4 lists them.
+every crossing net on its own Metal3 track (A3). A fresh review of the plan
+with these amendments, against the requirements alone, found no fault in A1
+or A2. A3 has the three faults that Table 4 lists.
 
 .. list-table:: Table 4. Findings of the review of the amendments
    :header-rows: 1
@@ -363,3 +363,51 @@ A1 or A2 and three in A3. Table 4 lists them.
        clear of its own Metal2 and Metal3 and refuses the plan otherwise,
        tested in tests/test_assembler.py (pin_blocked) and for every cell in
        tests/test_plan.py.
+
+4 Held-out checks on the first latch
+====================================
+
+Two more faults were found in rh_dlhq_1 as it landed, one by the kit's DRC
+on kit cells placed beside it and one by reading the node spacing definition.
+The plan was changed for both. Table 5 lists them with the run or test that
+covers each.
+
+.. list-table:: Table 5. Findings 14 and 15
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 14
+     - The kit's DRC gives NW.b (0.62 um) notch markers for rh_dlhq_1 beside
+       sg13g2_mux4_1 on either side and in both flips (a notch 0.500 um wide
+       from y = 1.615 to 1.75 um), and for rh_dlhq_1 | sg13g2_fill_2 |
+       rh_dlhq_1 (0.480 um wide, y = 1.74 to 1.75 um). The cell's NWell
+       bottom was at y = 1.74 um, while every kit row cell has it at 1.75 um
+       within 0.62 um of its sides.
+     - serious
+     - The row template puts the NWell bottom at y = 1.75 um
+       (iterchain/layout/row.py), and signoff/rhcells.toml names
+       sg13g2_mux4_1 and sg13g2_fill_2 in ``library.abuts``.
+     - signoff's abutment check with those two cells. With the bottom edge
+       at 1.74 um it fails with six NW.b markers (first in sg13g2_mux4_1 at
+       x = 0.49 um, y = 1.682 um, and in sg13g2_fill_2 at 0.48, 1.745 um),
+       and at 1.75 um it passes, both in ``signoff run --only abutment`` on
+       this change.
+   * - 15
+     - Read literally, the node spacing definition (the Activ of every
+       transistor whose source or drain lies on a node) includes the VSS
+       diffusion of MNA and the D_N diffusion of MXB, which sit one gate
+       (0.13 um) apart, so a geometry testbench written from it reports
+       0.13 um for a latch whose node drains are 2.50 um apart.
+     - serious
+     - Only the drain diffusion on the node's own net counts, in both rows
+       (doc/library.rst, section 1). The rest of a device is not part of the
+       node.
+     - The geometry testbench geometry_rh_dlhq_1 with a pair checked against
+       the plan's column coordinates, and its unit cases. It is not built
+       yet. Pending: ``rhcells:spec:node_spacing_rh_dlhq_1``.
+

@@ -37,9 +37,13 @@ states held for 100 ns              2
 area (goal)                         at most 2.5 times the kit cell
 ==================================  ===============================
 
-Node spacing is the smallest edge distance between the Activ areas (gates
-excluded) of the transistors whose source or drain lies on either of two
-nodes of one storage cell.
+The spacing of two storage nodes is the smallest edge-to-edge distance in the
+plane between their drain diffusions, in both rows. A node's drain diffusion is
+the Activ (gates excluded) that lies on the node's own net. The diffusion on a
+device's other terminal (VSS, VDD or a data net) is not part of the node, so
+the VSS diffusion of MNA and the D_N diffusion of MXB, one gate apart, do not
+set the spacing of LA and LB. The distance is taken for all six pairs of each
+storage cell.
 
 2 Cells
 =======
@@ -82,8 +86,9 @@ rails            VSS and VDD on Metal1, 0.44 um wide, centred on y = 0 and
 substrate tie    pSD Activ strip under VSS across the full width, Cont on the
                  site grid
 well tie         Activ strip under VDD across the full width, inside NWell
-NWell            y = 1.74 um to 0.39 um above the top edge, 0.24 um past both
-                 sides
+NWell            y = 1.75 um to 0.39 um above the top edge, 0.24 um past both
+                 sides, the bottom edge of every kit row cell within 0.62 um
+                 (NW.b) of its sides
 pins             Metal1 with Metal1.pin and a Metal1.text label, on the 0.48 um
                  x grid where possible
 inner wiring     Metal1 horizontal, Metal2 vertical, Metal3 horizontal. Metal2
@@ -131,9 +136,10 @@ LD from D_N. Q is driven by an inverter from LB, so Q equals LA.
 In the row the four nodes are separated by the data inverters and the output
 inverter, and the gate buffer sits at the left end. The two gates beside each
 node contact are drawn at the Cnt_f distance from it, so each node diffusion is
-0.38 um wide by construction. Neighbouring nodes are six columns (2.88 um)
-apart, which leaves 2.50 um between their diffusions, and LC and LD are eight
-columns apart. These distances follow from the plan and the rule values. The
+0.38 um wide in the n row and 0.34 um in the p row (LA from 4.13 to 4.51 um and
+from 4.17 to 4.51 um). Neighbouring nodes are six columns (2.88 um) apart,
+which leaves 2.50 um between their n diffusions and 2.54 um between their p
+diffusions, and LC and LD are eight columns apart. These distances follow from the plan and the rule values. The
 measured figure waits for the geometry testbench (row node_spacing_rh_dlhq_1).
 The cell is 32 sites (15.36 um) wide. Its area figure in ``signoff run`` is
 58.06 um2, against 30.84 um2 for sg13g2_dlhq_1. The latch has no reset and powers up in an unknown state,

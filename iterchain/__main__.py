@@ -11,7 +11,7 @@ import gdstk
 from iterchain.kit import KitError, default_kit
 from iterchain.layout.assembler import PlanError, assemble
 from iterchain.layout.rules import LayoutRuleError
-from iterchain.lef import write_lef
+from iterchain.lef import LefError, write_lef
 from iterchain.schematic import SchematicError
 
 
@@ -35,7 +35,7 @@ def build(root, out, names):
     kit = default_kit()
     for plan in plans:
         layout = assemble(kit, plan)
-        library = gdstk.Library(unit=1e-6, precision=5e-9)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(layout.canvas.to_gdstk(layout.cell))
         library.write_gds(out / "gds" / f"{layout.cell}.gds")
         (out / "lef" / f"{layout.cell}.lef").write_text(write_lef(layout))
@@ -54,7 +54,7 @@ def main(argv=None):
 
     try:
         build(args.root, args.out, args.cells)
-    except (KitError, PlanError, SchematicError, LayoutRuleError) as error:
+    except (KitError, PlanError, SchematicError, LayoutRuleError, LefError) as error:
         print(f"iterchain: {error}", file=sys.stderr)
         return 1
     return 0

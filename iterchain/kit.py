@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
@@ -14,48 +15,52 @@ class KitError(Exception):
 
 
 # -----------------------------------------------------------------------------
-# Rules the generator uses, with their section in SG13G2 Layout Rules
+# Rules the generator uses: section in SG13G2 Layout Rules, and kind
 # -----------------------------------------------------------------------------
 
 RULES_USED = {
-    "grid":   "1.4",
-    "NW_c":   "5.1",
-    "NW_d":   "5.1",
-    "Act_a":  "5.5",
-    "Act_b":  "5.5",
-    "Act_c":  "5.5",
-    "Gat_a":  "5.8",
-    "Gat_b":  "5.8",
-    "Gat_c":  "5.8",
-    "Gat_d":  "5.8",
-    "pSD_c":  "5.10",
-    "pSD_d":  "5.10",
-    "pSD_i":  "5.10",
-    "pSD_j":  "5.10",
-    "Cnt_a":  "5.14",
-    "Cnt_b":  "5.14",
-    "Cnt_c":  "5.14",
-    "Cnt_d":  "5.14",
-    "Cnt_e":  "5.14",
-    "Cnt_f":  "5.14",
-    "M1_a":   "5.16",
-    "M1_b":   "5.16",
-    "M1_c":   "5.16",
-    "M1_c1":  "5.16",
-    "M1_d":   "5.16",
-    "Mn_a":   "5.17",
-    "Mn_b":   "5.17",
-    "Mn_c":   "5.17",
-    "Mn_d":   "5.17",
-    "V1_a":   "5.19",
-    "V1_b":   "5.19",
-    "V1_c":   "5.19",
-    "V1_c1":  "5.19",
-    "Vn_a":   "5.20",
-    "Vn_b":   "5.20",
-    "Vn_c":   "5.20",
-    "Vn_c1":  "5.20",
+    "grid":   ("1.4",   "grid"),
+    "NW_c":   ("5.1",   "enclosure"),
+    "NW_d":   ("5.1",   "space"),
+    "Act_a":  ("5.5",   "width"),
+    "Act_b":  ("5.5",   "space"),
+    "Act_c":  ("5.5",   "extension"),
+    "Gat_a":  ("5.8",   "width"),
+    "Gat_b":  ("5.8",   "space"),
+    "Gat_c":  ("5.8",   "extension"),
+    "Gat_d":  ("5.8",   "space"),
+    "pSD_c":  ("5.10",  "enclosure"),
+    "pSD_d":  ("5.10",  "space"),
+    "pSD_i":  ("5.10",  "enclosure"),
+    "pSD_j":  ("5.10",  "space"),
+    "Cnt_a":  ("5.14",  "width"),
+    "Cnt_b":  ("5.14",  "space"),
+    "Cnt_c":  ("5.14",  "enclosure"),
+    "Cnt_d":  ("5.14",  "enclosure"),
+    "Cnt_e":  ("5.14",  "space"),
+    "Cnt_f":  ("5.14",  "space"),
+    "M1_a":   ("5.16",  "width"),
+    "M1_b":   ("5.16",  "space"),
+    "M1_c":   ("5.16",  "enclosure"),
+    "M1_c1":  ("5.16",  "enclosure"),
+    "M1_d":   ("5.16",  "area"),
+    "Mn_a":   ("5.17",  "width"),
+    "Mn_b":   ("5.17",  "space"),
+    "Mn_c":   ("5.17",  "enclosure"),
+    "Mn_d":   ("5.17",  "area"),
+    "V1_a":   ("5.19",  "width"),
+    "V1_b":   ("5.19",  "space"),
+    "V1_c":   ("5.19",  "enclosure"),
+    "V1_c1":  ("5.19",  "enclosure"),
+    "Vn_a":   ("5.20",  "width"),
+    "Vn_b":   ("5.20",  "space"),
+    "Vn_c":   ("5.20",  "enclosure"),
+    "Vn_c1":  ("5.20",  "enclosure"),
 }
+
+# Only an enclosure may be 0 (M1_c lets Metal1 end flush with Cont). Any other
+# rule read as 0 would quietly switch its check off, so it is refused.
+ZERO_ALLOWED = ("enclosure",)
 
 LAYERS_USED = (
     "Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Via1", "Metal2",
@@ -103,12 +108,16 @@ def read_rules(path):
         raise KitError(f"{path}: no drc_rules table")
 
     values = {}
-    for name in RULES_USED:
+    for name, (_, kind) in RULES_USED.items():
         if name not in rules:
             raise KitError(f"{path}: rule {name} is missing")
         value = rules[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise KitError(f"{path}: rule {name} has no number ({value!r})")
+        if value < 0:
+            raise KitError(f"{path}: rule {name} is negative ({value})")
+        if value == 0 and kind not in ZERO_ALLOWED:
+            raise KitError(f"{path}: rule {name} is 0, and a {kind} rule must be above 0")
         values[name] = float(value)
     return values
 
@@ -123,16 +132,18 @@ def read_layers(path):
         raise KitError(f"{path}: garbled layer table ({error})")
 
     layers = {}
-    for entry in tree.iter("properties"):
-        name = entry.findtext("name") or ""
+    for number, entry in enumerate(tree.iter("properties"), start=1):
+        name = (entry.findtext("name") or "").strip()
         source = (entry.findtext("source") or "").split("@")[0].strip()
-        if "." not in name or "/" not in source:
-            continue
-        try:
-            layer, datatype = (int(part) for part in source.split("/"))
-        except ValueError:
-            raise KitError(f"{path}: layer {name} has a garbled source {source!r}")
-        layers[name] = (layer, datatype)
+        label = f"{name} (entry {number})" if name else f"entry {number}"
+        if not re.fullmatch(r"[A-Za-z]\w*\.\w+", name):
+            raise KitError(f"{path}: layer {label} has no LAYER.PURPOSE name")
+        match = re.fullmatch(r"(\d+)/(\d+)", source)
+        if not match:
+            raise KitError(f"{path}: layer {label} has a garbled source {source!r}")
+        if name in layers:
+            raise KitError(f"{path}: layer {label} is listed twice")
+        layers[name] = (int(match.group(1)), int(match.group(2)))
 
     for name in LAYERS_USED:
         if f"{name}.drawing" not in layers:

@@ -10,6 +10,10 @@ DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 OBSTRUCTED = ("Metal1", "Metal2", "Metal3")
 
 
+class LefError(Exception):
+    pass
+
+
 def um(value):
     return f"{value / 1000:.3f}"
 
@@ -26,9 +30,19 @@ def shapes(region):
     return sorted(lines)
 
 
+def direction(layout, net):
+    if net not in layout.directions:
+        raise LefError(f"{layout.cell}: pin {net} has no direction in the schematic's *.PININFO")
+    code = layout.directions[net]
+    if code not in DIRECTIONS:
+        raise LefError(f"{layout.cell}: pin {net} has unknown direction {code!r}")
+    return DIRECTIONS[code]
+
+
 def write_lef(layout):
     width = layout.width
     out = [
+        f"# {layout.cell}.lef: written by iterchain.lef from the drawn cell",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
@@ -54,8 +68,7 @@ def write_lef(layout):
         elif net == "VSS":
             out += ["    DIRECTION INOUT ;", "    USE GROUND ;", "    SHAPE ABUTMENT ;"]
         else:
-            direction = DIRECTIONS.get(layout.directions.get(net, ""), "INOUT")
-            out += [f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
+            out += [f"    DIRECTION {direction(layout, net)} ;", "    USE SIGNAL ;"]
         out += ["    PORT", "      LAYER Metal1 ;"]
         out += [f"        {line}" for line in shapes(region)]
         out += ["    END", f"  END {net}"]

@@ -11,8 +11,10 @@ class SchematicError(Exception):
     pass
 
 
-MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+MODELS     = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+SCALE      = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+DIRECTIONS = ("I", "O", "B")
+SIZE       = re.compile(r"((?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:e[+-]?[0-9]+)?)([munp]?)")
 
 
 @dataclass
@@ -40,7 +42,7 @@ class Schematic:
 
 
 def to_nm(text, path, line_number):
-    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([munp]?)", text.strip().lower())
+    match = SIZE.fullmatch(text.strip().lower())
     if not match:
         raise SchematicError(f"{path}:{line_number}: cannot read the size {text!r}")
     return round(float(match.group(1)) * SCALE[match.group(2)] * 1e9)
@@ -55,13 +57,14 @@ def read_schematic(path, cell=None):
     ports = []
     directions = {}
     devices = {}
+    device_lines = {}
     ended = False
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         line = raw.strip()
         if line.upper().startswith("*.PININFO"):
-            for item in line.split()[1:]:
-                pin, _, direction = item.partition(":")
-                directions[pin] = direction.upper()
+            if name is None or ended:
+                raise SchematicError(f"{path}:{number}: *.PININFO outside the .SUBCKT")
+            read_pininfo(line.split()[1:], ports, directions, path, number)
             continue
         if not line or line.startswith("*"):
             continue
@@ -79,6 +82,11 @@ def read_schematic(path, cell=None):
         elif keyword.startswith("m"):
             if name is None or ended:
                 raise SchematicError(f"{path}:{number}: device outside the .SUBCKT")
+            key = words[0].upper()
+            if key in device_lines:
+                raise SchematicError(f"{path}:{number}: device {words[0]} is already defined "
+                                     f"on line {device_lines[key]}")
+            device_lines[key] = number
             devices[words[0]] = read_device(words, path, number)
         else:
             raise SchematicError(f"{path}:{number}: cannot read {line!r}")
@@ -90,6 +98,19 @@ def read_schematic(path, cell=None):
     if not devices:
         raise SchematicError(f"{path}: {name} has no devices")
     return Schematic(path, name, ports, directions, devices)
+
+
+def read_pininfo(items, ports, directions, path, number):
+    for item in items:
+        pin, colon, direction = item.partition(":")
+        if not colon or not direction:
+            raise SchematicError(f"{path}:{number}: pin {pin} has no direction")
+        if direction.upper() not in DIRECTIONS:
+            raise SchematicError(f"{path}:{number}: pin {pin} has direction {direction}, "
+                                 f"not one of {' '.join(DIRECTIONS)}")
+        if pin not in ports:
+            raise SchematicError(f"{path}:{number}: pin {pin} is not a port of the .SUBCKT")
+        directions[pin] = direction.upper()
 
 
 def read_device(words, path, number):

@@ -1,3 +1,4 @@
+# rh_dlhq_1.lef: written by iterchain.lef from the drawn cell
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

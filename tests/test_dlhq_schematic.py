@@ -20,13 +20,19 @@ SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 # Bench settings
 # -----------------------------------------------------------------------------
 
-CORNER      = "tt"
-VSUPPLY     = 1.2
+CORNERS     = ("tt", "ss")
 TOLERANCE   = 0.10
 HIT_CHARGE  = "100f"
 MAX_DELAY   = 0.5e-9
 NODES       = ("la", "lb", "lc", "ld")
 MEASUREMENT = re.compile(r"^([a-z_][a-z0-9_]*)\s+=\s+(\S+)", re.MULTILINE)
+SUPPLY      = re.compile(r"^\.param\s+vsupply\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
+
+
+def supply(corner):
+    match = SUPPLY.search((CASES / f"corner_{corner}.inc").read_text())
+    assert match, f"corner_{corner}.inc sets no vsupply"
+    return float(match.group(1))
 
 
 # -----------------------------------------------------------------------------
@@ -45,14 +51,14 @@ def simulation_netlist(schematic):
     return "\n".join(lines) + "\n"
 
 
-def simulate(deck, folder, schematic, scenario=None):
+def simulate(deck, folder, schematic, corner, scenario=None):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     assert SPICEINIT.is_file(), f"missing {SPICEINIT}"
 
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
-    shutil.copy(CASES / f"corner_{CORNER}.inc", folder / "corner.inc")
+    shutil.copy(CASES / f"corner_{corner}.inc", folder / "corner.inc")
     shutil.copy(CASES / deck, folder / deck)
     (folder / "cell.spice").write_text(simulation_netlist(schematic))
     if scenario is not None:
@@ -74,38 +80,38 @@ def simulate(deck, folder, schematic, scenario=None):
     return measured
 
 
-def hit(folder, stored, nodes, schematic=None):
+def hit(folder, corner, stored, nodes, schematic=None):
     if schematic is None:
         schematic = CELL.read_text()
     charges = " ".join(
         f"q_{node}={HIT_CHARGE if node in nodes else 0}" for node in NODES
     )
     scenario = f".param stored={stored} {charges}\n"
-    return simulate("hit.cir", folder, schematic, scenario)
+    return simulate("hit.cir", folder, schematic, corner, scenario)
 
 
 # -----------------------------------------------------------------------------
 # State checks
 # -----------------------------------------------------------------------------
 
-def rails(stored):
-    high = VSUPPLY * stored
-    low = VSUPPLY * (1 - stored)
+def rails(stored, vsupply):
+    high = vsupply * stored
+    low = vsupply * (1 - stored)
     return {"la": high, "lb": low, "lc": high, "ld": low, "q": high}
 
 
-def deviation(measured, stored, when):
-    expected = rails(stored)
+def deviation(measured, stored, when, vsupply):
+    expected = rails(stored, vsupply)
     missing = [name for name in expected if f"{name}_{when}" not in measured]
     assert not missing, f"no {when} value for {missing}"
     return max(
-        abs(measured[f"{name}_{when}"] - level) / VSUPPLY
+        abs(measured[f"{name}_{when}"] - level) / vsupply
         for name, level in expected.items()
     )
 
 
-def holds(measured, stored, when="after"):
-    return deviation(measured, stored, when) <= TOLERANCE
+def holds(measured, stored, vsupply, when="after"):
+    return deviation(measured, stored, when, vsupply) <= TOLERANCE
 
 
 # -----------------------------------------------------------------------------
@@ -117,19 +123,21 @@ def test_tools_present():
     assert SPICEINIT.is_file(), f"missing {SPICEINIT}"
 
 
-def test_write_and_hold(tmp_path):
-    measured = simulate("write.cir", tmp_path, CELL.read_text())
+@pytest.mark.parametrize("corner", CORNERS)
+def test_write_and_hold(tmp_path, corner):
+    vsupply = supply(corner)
+    measured = simulate("write.cir", tmp_path, CELL.read_text(), corner)
 
-    assert measured["q_write1"] > (1 - TOLERANCE) * VSUPPLY
-    assert measured["q_hold1"] > (1 - TOLERANCE) * VSUPPLY
-    assert measured["q_write0"] < TOLERANCE * VSUPPLY
-    assert measured["q_hold0"] < TOLERANCE * VSUPPLY
+    assert measured["q_write1"] > (1 - TOLERANCE) * vsupply
+    assert measured["q_hold1"] > (1 - TOLERANCE) * vsupply
+    assert measured["q_write0"] < TOLERANCE * vsupply
+    assert measured["q_hold0"] < TOLERANCE * vsupply
 
     for stored in (1, 0):
-        expected = rails(stored)
+        expected = rails(stored, vsupply)
         for node in NODES:
             level = measured[f"{node}_hold{stored}"]
-            assert abs(level - expected[node]) <= TOLERANCE * VSUPPLY, (node, stored, level)
+            assert abs(level - expected[node]) <= TOLERANCE * vsupply, (node, stored, level)
 
     for delay in ("tdq_rise", "tdq_fall", "tgq_rise", "tgq_fall"):
         assert 0 < measured[delay] < MAX_DELAY, (delay, measured.get(delay))
@@ -137,24 +145,28 @@ def test_write_and_hold(tmp_path):
 
 @pytest.mark.parametrize("stored", (1, 0))
 @pytest.mark.parametrize("node", NODES)
-def test_single_hit_recovers(tmp_path, stored, node):
-    measured = hit(tmp_path, stored, (node,))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_single_hit_recovers(tmp_path, corner, stored, node):
+    vsupply = supply(corner)
+    measured = hit(tmp_path, corner, stored, (node,))
 
-    assert holds(measured, stored, "before")
-    assert holds(measured, stored), (
-        f"hit on {node} left a deviation of {deviation(measured, stored, 'after'):.3f} VDD"
+    assert holds(measured, stored, vsupply, "before")
+    assert holds(measured, stored, vsupply), (
+        f"hit on {node} left a deviation of {deviation(measured, stored, 'after', vsupply):.3f} VDD"
     )
 
 
 @pytest.mark.parametrize("stored", (1, 0))
 @pytest.mark.parametrize("pair", (("la", "lc"), ("lb", "ld")))
-def test_pair_hit_flips(tmp_path, stored, pair):
-    measured = hit(tmp_path, stored, pair)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pair_hit_flips(tmp_path, corner, stored, pair):
+    vsupply = supply(corner)
+    measured = hit(tmp_path, corner, stored, pair)
 
-    assert holds(measured, stored, "before")
-    assert holds(measured, 1 - stored), (
+    assert holds(measured, stored, vsupply, "before")
+    assert holds(measured, 1 - stored, vsupply), (
         f"pair hit on {pair} did not flip the cell, "
-        f"deviation {deviation(measured, 1 - stored, 'after'):.3f} VDD"
+        f"deviation {deviation(measured, 1 - stored, 'after', vsupply):.3f} VDD"
     )
 
 
@@ -166,10 +178,11 @@ def test_hit_check_catches_missing_pullup(tmp_path):
     )
     assert garbled != schematic
 
-    measured = hit(tmp_path, 1, ("la",), garbled)
+    vsupply = supply("tt")
+    measured = hit(tmp_path, "tt", 1, ("la",), garbled)
 
     # Without MPA the write leaves LA a threshold below VDD, so the hit is
     # judged by LA crossing mid-rail rather than by the state before it.
-    assert measured["la_before"] > VSUPPLY / 2
-    assert measured["la_after"] < VSUPPLY / 2
-    assert not holds(measured, 1)
+    assert measured["la_before"] > vsupply / 2
+    assert measured["la_after"] < vsupply / 2
+    assert not holds(measured, 1, vsupply)

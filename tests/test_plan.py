@@ -2,6 +2,7 @@
 # test_plan.py          every cell's schematic and plan
 # =============================================================================
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -17,7 +18,10 @@ REGISTER_NODES = {f"{stage}{node}" for stage in "MS" for node in "ABCD"}
 
 
 def test_cells_exist():
-    assert [plan.stem for plan in PLANS][:1] == ["rh_dlhq_1"]
+    with open(ROOT / "signoff" / "rhcells.toml", "rb") as config:
+        signed_off = tomllib.load(config)["library"]["cells"]
+    assert signed_off
+    assert sorted(plan.stem for plan in PLANS) == sorted(signed_off)
 
 
 @pytest.mark.parametrize("plan", PLANS, ids=lambda path: path.stem)

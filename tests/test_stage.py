@@ -47,6 +47,22 @@ def test_failing_command_keeps_exit_code():
     assert summary(result)["code"] == "3"
 
 
+def test_killed_child_reports_signal_exit():
+    result = stage(sys.executable, "-c", "import os, signal; os.kill(os.getpid(), signal.SIGKILL)")
+    assert result.returncode == 137
+    assert summary(result)["code"] == "137"
+
+
+def test_file_that_is_not_executable(tmp_path):
+    script = tmp_path / "extract.sh"
+    script.write_text("#!/bin/sh\necho extracted\n")
+    script.chmod(0o644)
+    result = stage(str(script))
+    assert result.returncode == 126
+    assert summary(result)["code"] == "126"
+    assert f"cannot run {script}" in result.stderr
+
+
 def test_missing_command_fails():
     result = stage("no-such-extractor")
     assert result.returncode != 0

@@ -201,6 +201,8 @@ class Assembler:
         gate_length = self.kit.nm("Gat_a")
         if device.l < gate_length:
             self.fail(column, f"{device.name} L {device.l} nm is under Gat_a")
+        if device.l > gate_length:
+            self.fail(column, f"{device.name} L {device.l} nm is longer than the drawn gate (Gat_a)")
         if device.w < self.kit.nm("Act_a"):
             self.fail(column, f"{device.name} W {device.w} nm is under Act_a")
         if device.kind == "n" and self.limits.n_bottom + device.w > self.limits.n_top_max:

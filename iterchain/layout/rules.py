@@ -17,11 +17,14 @@ WIDTH_SPACE = (
 
 AREAS = (("Metal1", "M1_d"), ("Metal2", "Mn_d"), ("Metal3", "Mn_d"))
 
+# The kit has no Mn_c1, so the endcap of a metal over the via below it is
+# checked with Vn_c1, which has the same value (0.05 um).
 ENCLOSURES = (
-    ("Via1", "Metal1", "V1_c"),
-    ("Via1", "Metal2", "Vn_c"),
-    ("Via2", "Metal2", "Vn_c"),
-    ("Via2", "Metal3", "Vn_c"),
+    # cut      metal     enclosure  endcap
+    ("Via1",   "Metal1", "V1_c",    "V1_c1"),
+    ("Via1",   "Metal2", "Mn_c",    "Vn_c1"),
+    ("Via2",   "Metal2", "Vn_c",    "Vn_c1"),
+    ("Via2",   "Metal3", "Mn_c",    "Vn_c1"),
 )
 
 SHORTED = ("Metal1", "Metal2", "Metal3")
@@ -54,10 +57,19 @@ def check_layout(kit, canvas, cell, pitch):
             if polygon.area() < least:
                 report(area_rule, polygon.bbox(), f"{layer} piece under {area_rule}")
 
-    for cut, metal, rule in ENCLOSURES:
-        outside = canvas.region(cut).sized(kit.nm(rule)) - canvas.region(metal)
-        for polygon in outside.each():
-            report(rule, polygon.bbox(), f"{cut} not enclosed by {metal}")
+    for cut, metal, enclosure_rule, endcap_rule in ENCLOSURES:
+        cuts, cover = canvas.region(cut), canvas.region(metal)
+        enclosure, endcap = kit.nm(enclosure_rule), kit.nm(endcap_rule)
+        for polygon in (cuts.sized(enclosure) - cover).each():
+            report(enclosure_rule, polygon.bbox(), f"{cut} not enclosed by {metal}")
+
+        # the endcap may lie on either pair of opposite sides
+        for polygon in cuts.each():
+            box = polygon.bbox()
+            sideways = db.Region(box.enlarged(endcap, enclosure)) - cover
+            upright = db.Region(box.enlarged(enclosure, endcap)) - cover
+            if not sideways.is_empty() and not upright.is_empty():
+                report(endcap_rule, box, f"{metal} short of the {endcap_rule} endcap over {cut}")
 
     contacts = canvas.region("Cont")
     activ, poly, metal1 = canvas.region("Activ"), canvas.region("GatPoly"), canvas.region("Metal1")

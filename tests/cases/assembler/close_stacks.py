@@ -1,4 +1,6 @@
-# close_stacks.py: two n stacks whose end diffusions sit in adjacent columns
+# =============================================================================
+# close_stacks.py          two n stacks ending in adjacent columns
+# =============================================================================
 
 SITES = 9
 N_ROW = [(1, "VSS MN1 Y"), (4, "Z MN2 VSS")]

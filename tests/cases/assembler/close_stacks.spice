@@ -1,4 +1,6 @@
-* close_stacks: two inverters whose n diffusions end in adjacent columns
+* =============================================================================
+* close_stacks.spice          two inverters, n diffusions in adjacent columns
+* =============================================================================
 .SUBCKT close_stacks A Y Z VDD VSS
 *.PININFO A:I Y:O Z:O VDD:B VSS:B
 MN1 Y A VSS VSS sg13_lv_nmos w=420.00n l=130.00n

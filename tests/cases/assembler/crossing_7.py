@@ -1,4 +1,6 @@
-# crossing_7.py: written by make_crossing.py
+# =============================================================================
+# crossing_7.py          seven-net crossing cell, written by make_crossing.py
+# =============================================================================
 
 SITES = 53
 

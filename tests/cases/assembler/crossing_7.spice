@@ -1,4 +1,6 @@
-* crossing_7: written by make_crossing.py
+* =============================================================================
+* crossing_7.spice          seven-net crossing cell, written by make_crossing.py
+* =============================================================================
 .SUBCKT crossing_7 A1 A2 A3 A4 A5 A6 A7 VDD VSS
 *.PININFO A1:I A2:I A3:I A4:I A5:I A6:I A7:I VDD:B VSS:B
 MNL1 N1 A1 VSS VSS sg13_lv_nmos w=420.00n l=130.00n

@@ -1,4 +1,6 @@
-# crossing_8.py: written by make_crossing.py
+# =============================================================================
+# crossing_8.py          eight-net crossing cell, written by make_crossing.py
+# =============================================================================
 
 SITES = 57
 

@@ -1,4 +1,6 @@
-# garbled.py: N_ROW is not a list of (column, stack) pairs
+# =============================================================================
+# garbled.py          N_ROW is not a list of pairs
+# =============================================================================
 
 SITES = 5
 N_ROW = "VSS MN1 Y"

@@ -1,4 +1,6 @@
-* garbled: an inverter, read with a garbled plan
+* =============================================================================
+* garbled.spice          inverter read with a garbled plan
+* =============================================================================
 .SUBCKT garbled A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN1 Y A VSS VSS sg13_lv_nmos w=420.00n l=130.00n

@@ -1,4 +1,6 @@
-# garbled_schematic.py: a plan whose schematic is garbled
+# =============================================================================
+# garbled_schematic.py          plan whose schematic is garbled
+# =============================================================================
 
 SITES = 5
 N_ROW = [(1, "VSS MN1 Y")]

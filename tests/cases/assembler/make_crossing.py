@@ -8,12 +8,19 @@
 from pathlib import Path
 
 HERE = Path(__file__).parent
+RULE = "=" * 77
+COUNTS = {7: "seven", 8: "eight"}
 
 
-def crossing(count, name=None, pins=(), note="written by make_crossing.py"):
+def banner(mark, filename, note):
+    return [f"{mark} {RULE}", f"{mark} {filename}          {note}", f"{mark} {RULE}"]
+
+
+def crossing(count, name=None, pins=(), note=None):
     name = name or f"crossing_{count}"
+    note = note or f"{COUNTS[count]}-net crossing cell, written by make_crossing.py"
     inputs = " ".join(f"A{index}" for index in range(1, count + 1))
-    lines = [f"* {name}: {note}",
+    lines = [*banner("*", f"{name}.spice", note),
              f".SUBCKT {name} {inputs} VDD VSS",
              "*.PININFO " + " ".join(f"A{index}:I" for index in range(1, count + 1)) + " VDD:B VSS:B"]
     for index in range(1, count + 1):
@@ -39,7 +46,7 @@ def crossing(count, name=None, pins=(), note="written by make_crossing.py"):
                 column += 4
         column += 4
 
-    text = [f"# {name}.py: {note}", "",
+    text = [*banner("#", f"{name}.py", note), "",
             f"SITES = {column}", "",
             "N_ROW = [", *[f"    ({first}, \"{stack}\")," for first, stack in n_row], "]", "",
             "P_ROW = [", *[f"    ({first}, \"{stack}\")," for first, stack in p_row], "]", "",
@@ -51,4 +58,4 @@ def crossing(count, name=None, pins=(), note="written by make_crossing.py"):
 if __name__ == "__main__":
     crossing(7)
     crossing(8)
-    crossing(7, "pin_blocked", ["A7"], "written by make_crossing.py, pin A7 lies under all seven tracks")
+    crossing(7, "pin_blocked", ["A7"], "pin A7 under all seven tracks, by make_crossing.py")

@@ -1,4 +1,6 @@
-# no_schematic.py: a plan without its schematic beside it
+# =============================================================================
+# no_schematic.py          plan without its schematic beside it
+# =============================================================================
 
 SITES = 5
 N_ROW = [(1, "VSS MN1 Y")]

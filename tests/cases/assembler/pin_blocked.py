@@ -1,4 +1,6 @@
-# pin_blocked.py: written by make_crossing.py, pin A7 lies under all seven tracks
+# =============================================================================
+# pin_blocked.py          pin A7 under all seven tracks, by make_crossing.py
+# =============================================================================
 
 SITES = 53
 

@@ -1,4 +1,6 @@
-# uneven.py: the shared contact column takes the narrower device's height
+# =============================================================================
+# uneven.py          shared contact column takes the narrower height
+# =============================================================================
 
 SITES = 13
 N_ROW = [(1, "VSS MN1 Y MN2 VSS"), (7, "VSS MN3 Z MN4 VSS")]

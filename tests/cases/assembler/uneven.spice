@@ -1,4 +1,6 @@
-* uneven: a narrow and a wide nMOS sharing one contact column, in both orders
+* =============================================================================
+* uneven.spice          narrow and wide nMOS sharing a contact column
+* =============================================================================
 .SUBCKT uneven A B Y Z VDD VSS
 *.PININFO A:I B:I Y:O Z:O VDD:B VSS:B
 MN1 Y A VSS VSS sg13_lv_nmos w=300.00n l=130.00n

@@ -1,4 +1,6 @@
-# wide_nmos.py: MN1 is one grid step wider than the n row holds (0.84 um)
+# =============================================================================
+# wide_nmos.py          MN1 one grid step too wide for the n row
+# =============================================================================
 
 SITES = 5
 N_ROW = [(1, "VSS MN1 Y")]

@@ -1,0 +1,8 @@
+* =============================================================================
+* wide_pmos.spice          inverter whose pMOS overfills the p row
+* =============================================================================
+.SUBCKT wide_pmos A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=1245.00n l=130.00n
+.ENDS

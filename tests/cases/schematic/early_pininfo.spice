@@ -1,0 +1,9 @@
+************************************************************************
+* early_pininfo.spice       pin directions ahead of the .SUBCKT
+************************************************************************
+
+*.PININFO A:I Y:O VDD:B VSS:B
+.SUBCKT early_pininfo A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+.ENDS

@@ -1,0 +1,9 @@
+************************************************************************
+* foreign_pin.spice         pin Z that is not a port
+************************************************************************
+
+.SUBCKT foreign_pin A Y VDD VSS
+*.PININFO A:I Y:O Z:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+.ENDS

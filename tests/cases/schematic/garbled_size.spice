@@ -1,0 +1,9 @@
+************************************************************************
+* garbled_size.spice        width with two decimal points
+************************************************************************
+
+.SUBCKT garbled_size A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=3.0.0n l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+.ENDS

@@ -1,0 +1,10 @@
+************************************************************************
+* repeated_device.spice     inverter whose nMOS name appears twice
+************************************************************************
+
+.SUBCKT repeated_device A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+mn1 Y A VSS VSS sg13_lv_nmos w=300.00n l=130.00n
+.ENDS

@@ -80,15 +80,20 @@ Only `SIGNOFF PASS` signs the library off. The make target fails whenever
 
 ## 6. Repository
 
-The repository is organized as follows.
+The repository is organized as follows. Only rh_dlhq_1 is drawn so far, and
+the folders that later parts fill are listed with what they hold now.
 
 | Folder          | Contents                                                 |
 |-----------------|----------------------------------------------------------|
 | `iterchain/`    | Python package with the kit, layout and view generators  |
 | `cells/CELL/`   | Schematic and cell plan of each cell                     |
-| `lef/`          | Committed LEF views                                      |
-| `lib/`          | Committed Liberty views                                  |
+| `lef/`          | Committed LEF views, written by `iterchain`              |
 | `verilog/`      | Committed Verilog views                                  |
-| `doc/`          | Design documents                                         |
+| `doc/`          | Library description, design review, CI time budget       |
 | `signoff/`      | Sign-off configuration, limits and list of open items    |
-| `tests/`        | Unit tests, with `cases/`, `fixtures/` and `faults/`     |
+| `tests/`        | Unit tests, with the inputs they read in `cases/`        |
+
+The Liberty views (`lib/`), the files taken from elsewhere
+(`tests/fixtures/`) and the planted faults (`tests/faults/`) do not exist
+yet. They come with the characteriser and the first flip-flop, and the open
+items in `signoff/pending` name them.
