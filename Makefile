@@ -14,7 +14,7 @@ STAGE    = $(PYTHON) -m iterchain.stage
 BOOT     = python3 iterchain/stage.py
 
 .DEFAULT_GOAL := all
-.PHONY: all test setup cells extract signoff unit clean
+.PHONY: all test setup cells extract characterise views signoff unit clean
 
 # -----------------------------------------------------------------------------
 # Top level
@@ -52,12 +52,20 @@ cells:
 extract: cells
 	$(STAGE) extract -- $(SIGNOFF) extract $(CONFIG)
 
-signoff: extract
+characterise: extract
+	$(STAGE) characterise -- $(PYTHON) -m iterchain.characterise
+
+views: characterise
+	$(STAGE) views -- $(PYTHON) -m iterchain.verilog
+
+signoff: views
 	@echo "==== open items (signoff/pending) ===="
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending)"; fi
 	$(STAGE) signoff -- $(SIGNOFF) run $(CONFIG)
 
-unit:
+# The second-opinion tests simulate the extracted latch, so the unit tests
+# run after the extraction.
+unit: extract
 	$(STAGE) unit -- $(PYTHON) -m pytest -q tests
 
 clean:

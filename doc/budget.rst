@@ -47,9 +47,9 @@ faults.
      - 0.03
      - 2
    * - characterisation, two corners
-     - not built
-     - n/a
-     - n/a
+     - characterise (rh_dlhq_1 only, pinned run of section 4)
+     - 184.9
+     - 6.04
      - 36
    * - SEU study, typical corner
      - not built
@@ -85,3 +85,34 @@ original, logic at two corners and the rebuilt LEF of one latch. The logic
 check at two corners took 13 s of its wall time. The stages that are not built
 stay on the pending list under ``project:budget`` until the issue that builds
 each one measures it on two pinned cores.
+
+4 Characterisation
+==================
+
+The characteriser was measured alone on rh_dlhq_1 at both corners with
+``taskset -c 0,1 .venv/bin/python -m iterchain.stage characterise --
+.venv/bin/python -m iterchain.characterise`` on the change that added it. It
+took 184.9 s of wall time and 6.04 core-minutes. The wall time of each
+single-threaded ngspice job gives the split below.
+
+==============================  ====================  ==============
+job kind                        count, two corners    core-seconds
+==============================  ====================  ==============
+delay, slew and output energy   2 arcs, 20 rows       107.1
+setup and hold                  4 tables, 8 runs      179.8
+least pulse width               1 pin, 2 runs         29.3
+input capacitance and energy    2 pins, 8 runs        43.1
+leakage                         6 states, 12 runs     2.6
+==============================  ====================  ==============
+
+Scaled by the counts of the eight cells (18 delay arcs, 60 constraint tables,
+20 pulse widths and 26 input pins, as the cells of the architecture need
+them), characterisation would take about 81 core-minutes, against the 36 of
+the budget. This is over the budget by a factor of 2.2. Constraint tables are
+56 % of it. Each constraint trial simulates 15 ns at a step of at most 40 ps
+although the edges sit in its last 8 ns, and each delay row runs 10 ps steps
+through up to 33 ns of settling. Starting each trial closer to its edges,
+trimming the settling time with the load, and running the reference delay
+once per table would bring it under. Until that is measured the stage stays
+under ``project:budget``.
+

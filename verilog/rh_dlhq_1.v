@@ -1,6 +1,9 @@
 // =============================================================================
-// rh_dlhq_1.v          functional model of the DICE latch
+// rh_dlhq_1.v          model of the DICE latch, written by iterchain.verilog
 // =============================================================================
+
+// Delays, setup, hold and pulse width are read from rhcells_typ_1p20V_25C.lib at an
+// input slew of 96.6 ps and a load of 23.4 fF.
 
 `timescale 1ns/1ps
 
@@ -11,11 +14,20 @@ module rh_dlhq_1 (D, GATE, Q);
     output Q;
 
     reg state;
+    reg notifier;
 
     always @*
         if (GATE)
             state = D;
 
     assign Q = state;
+
+    specify
+        (D => Q) = (0.382, 0.506);
+        (posedge GATE => (Q +: D)) = (0.407, 0.460);
+        $setuphold(negedge GATE, posedge D, 0.165, -0.140, notifier);
+        $setuphold(negedge GATE, negedge D, 0.248, -0.222, notifier);
+        $width(posedge GATE, 0.205, 0, notifier);
+    endspecify
 
 endmodule

@@ -1,0 +1,208 @@
+.. ===========================================================================
+.. characterisation.rst          Liberty of the rh cells and its checks
+.. ===========================================================================
+
+=====================
+Cell characterisation
+=====================
+
+1 Method
+========
+
+The characteriser (``python -m iterchain.characterise``) reads only the netlist
+that ``signoff extract`` writes for each cell (build/extracted/CELL.spice),
+the cell's function and pin list (iterchain/characterise/cells.py) and the
+corners of the specification. It simulates with the kit's models in ngspice,
+with the kit's .spiceinit beside each deck, one thread per run and one run
+folder per job, on a pool of workers as large as the cores the process may
+use. ``make`` runs it after the extraction and writes build/lib/, and the
+committed lib/ must equal that within signoff's rebuilt tolerance.
+
+The tables use the kit's thresholds (delay at 50 % of the swing, slew from 20 %
+to 80 %) and index values from the kit's own grids. An input is a straight
+ramp whose 20 % to 80 % time is the index slew, as signoff drives it.
+
+==================  =====================================================
+index               values
+==================  =====================================================
+input slew (ns)     0.0186, 0.0966, 0.3294, 1.263, 2.5074
+load (pF)           0.001, 0.0234, 0.0648, 0.18, 0.3
+constraint (ns)     0.0186, 0.51636, 2.5074 (constrained by related pin)
+==================  =====================================================
+
+Each quantity is measured as the table below describes.
+
+==========================  ==================================================
+quantity                    method
+==========================  ==================================================
+delay, slew                 one ngspice process per arc and input slew, the
+                            five loads as five instances in one transient
+output internal energy      supply charge of the same transient, less the
+                            leakage over the window and, for a rising output,
+                            the load's C VDD2
+setup, hold                 bisection inside one ngspice process per table,
+                            5 steps, bracketed from the neighbouring grid
+                            point (the third point of a row extrapolated from
+                            the two before it, inner points from three
+                            neighbours), at most 14 trials a point
+least pulse width           the same search on the width of a GATE pulse,
+                            writing 1 and writing 0, the wider one kept
+pin capacitance             charge from the input source over the swing, in
+                            every side state, the greatest kept
+input internal energy       supply energy of a toggling input in the states
+                            where the output holds, the greatest kept
+leakage                     a DC operating point for each state, with the
+                            storage nodes set by .nodeset, one deck a state
+==========================  ==================================================
+
+A setup time passes when Q takes the new D and its D to Q delay is at most
+1.10 times the delay with D far ahead of the closing edge. A hold time passes
+when Q moves by less than 10 % of the swing after D changes behind the
+closing edge. A pulse passes when Q takes the new D within 1.10 times the
+GATE to Q delay of a long pulse and settles within 10 % of its rail. Every
+search has a count limit, and a search that finds no bracket stops with an
+error that names the cell, arc and grid point. The Liberty is written in a
+fixed order with six significant digits.
+
+2 Checks by signoff and by the project
+======================================
+
+signoff simulates part of the Liberty again. The project checks the rest
+itself, as the table below lists.
+
+======================================  =========================================
+figure                                  checked by
+======================================  =========================================
+delay and slew tables                   signoff arcs, at one grid point and any
+                                        sharp bend, within 5 % or 2 ps
+setup, hold, least pulse width          signoff arcs, the cell works at the value
+                                        and is disturbed 30 % short of it
+pin capacitance                         signoff arcs, within a factor of 1.35
+leakage of three states and the mean    signoff arcs, within a factor of 1.35
+rise plus fall energy of each pin       signoff arcs, within a factor of 1.35
+leakage of the other states             project, second opinion (section 3.1)
+D to Q delay at 96.6 ps and 23.4 fF     project, second simulation (section 3.2)
+load slope of the delay tables          project, RC estimate (section 3.3)
+search and table logic                  project, tests/test_characterise.py
+======================================  =========================================
+
+3 Second opinion
+================
+
+Three figures of the typical library (``lib/rhcells_typ_1p20V_25C.lib``) are
+compared with hand-written ngspice decks that share no code with the
+characteriser. The decks are placed in ``tests/cases/characterise`` and are run
+by ``tests/test_second_opinion.py`` on the extracted netlist
+(``build/extracted/rh_dlhq_1.spice``) with the kit's ``.spiceinit``, the
+``mos_tt`` models, 25 C, 1.2 V and one thread. A missing netlist, an ngspice
+error or a missing measurement fails the test.
+
+3.1 Leakage
+-----------
+
+The leakage of the state ``D&!GATE&!Q`` is taken from a transient instead of an
+operating point. Q=0 is written through the open latch, GATE is lowered and D
+is raised. The VDD current is then averaged over the last 1 us of a 5 us hold,
+to let floating nodes inside off stacks settle. A second instance in the same
+deck holds Q=1 (``D&!GATE&Q``) on a supply of its own. Its figure must match
+its own Liberty value and must differ from the Q=0 value by more than the
+tolerance, so a swapped state is caught. The Liberty value of Q=1 is 20 %
+below that of Q=0.
+
+3.2 Delay
+---------
+
+The D to Q delay at an input slew of 0.0966 ns and a load of 0.0234 pF is a
+grid point, so it is read from the tables without interpolation. It is
+measured on a single transparent instance driven by a PULSE source with edges
+of 0.161 ns (0.0966 ns from 20 % to 80 %), with gear integration and a step of
+at most 1 ps. The 50 % crossings of D and Q are found with ``meas ... when``.
+Each Liberty edge must match the measured edge of its own sense and must miss
+the opposite one. Note that cell_fall is 33 % above cell_rise at this point.
+
+3.3 Load slope
+--------------
+
+As a coarse check of the load axis, the slope of each delay table between
+0.0234 pF and 0.0648 pF is compared with ln 2 times the equivalent resistance
+of the Q driver (3/4 VDD over its saturation current). The saturation current
+is taken from an operating point of a transparent instance whose Q is held at
+the opposite rail by a source.
+
+3.4 Results
+-----------
+
+The table below holds the figures of the run
+``.venv/bin/python -m pytest tests/test_second_opinion.py -v -s`` on 2026-12-20,
+which took 5.8 s. The ratio is the second opinion over the Liberty figure.
+
+=============================  ===========  ==============  ======  ===================
+figure                         Liberty      second opinion  ratio   required
+=============================  ===========  ==============  ======  ===================
+leakage D&!GATE&!Q             322.422 pW   322.422 pW      1.0000  within 10 %
+leakage D&!GATE&Q              258.361 pW   258.361 pW      1.0000  within 10 %
+Q=1 hold against D&!GATE&!Q    322.422 pW   258.361 pW      0.8013  outside 10 %
+cell_rise                      0.38169 ns   0.38185 ns      1.0004  within 3 %
+cell_fall                      0.50641 ns   0.50642 ns      1.0000  within 3 %
+falling Q against cell_rise    0.38169 ns   0.50642 ns      1.3268  outside 3 %
+rising Q against cell_fall     0.50641 ns   0.38185 ns      0.7540  outside 3 %
+cell_rise load slope           2.819 ns/pF  2.635 ns/pF     0.935   within a factor 2
+cell_fall load slope           2.364 ns/pF  2.151 ns/pF     0.910   within a factor 2
+=============================  ===========  ==============  ======  ===================
+
+The slope estimates come from saturation currents of 236.7 uA (pull-up, 3.80
+kohm) and 290.0 uA (pull-down, 3.10 kohm).
+
+4 rh_dlhq_1 beside sg13g2_dlhq_1
+================================
+
+The tables below set rh_dlhq_1 beside the kit's sg13g2_dlhq_1 at an input slew
+of 96.6 ps and a load of 23.4 fF. Setup and hold are interpolated in both
+libraries at 96.6 ps on both pins, because neither constraint grid holds that
+point. They were printed by ``python -m iterchain.compare`` from the
+committed lib/, which ``make signoff`` wrote on the change that added the
+characteriser. signoff's rebuilt check holds every later build within 1 % of
+it.
+
+Note that the kit's criterion for setup and hold is not published with its
+Liberty, so a ratio of setup or hold shows the two definitions as much as the
+two cells. The falling D to Q delay waits for LB to be pulled up after LA and
+LC are pulled down, which makes it the slowest arc of the latch.
+
+Table 4.1 gives the typical corner (tt, 1.20 V, 25 C).
+
+============================  ==============  ==============  ======
+figure                        rh_dlhq_1       sg13g2_dlhq_1   ratio 
+============================  ==============  ==============  ======
+area (um2)                    58.1            30.8            1.88  
+D to Q rise (ps)              381.7           276.8           1.38  
+D to Q fall (ps)              506.4           246.2           2.06  
+GATE to Q rise (ps)           407.4           250.9           1.62  
+GATE to Q fall (ps)           459.5           251.6           1.83  
+setup, D rising (ps)          165.4           117.6           1.41  
+setup, D falling (ps)         248.4           44.7            5.55  
+hold, D rising (ps)           -140.1          -108.0          1.30  
+hold, D falling (ps)          -222.0          -35.6           6.23  
+leakage, mean of states (pW)  287.9           368.5           0.78  
+D capacitance (fF)            3.8             2.3             1.67  
+GATE capacitance (fF)         2.4             2.3             1.03  
+============================  ==============  ==============  ======
+
+Table 4.2 gives the slow corner (ss, 1.08 V, 125 C).
+
+============================  ==============  ==============  ======
+figure                        rh_dlhq_1       sg13g2_dlhq_1   ratio 
+============================  ==============  ==============  ======
+area (um2)                    58.1            30.8            1.88  
+D to Q rise (ps)              605.5           417.1           1.45  
+D to Q fall (ps)              786.8           373.1           2.11  
+GATE to Q rise (ps)           648.8           377.3           1.72  
+GATE to Q fall (ps)           738.1           384.5           1.92  
+setup, D rising (ps)          269.1           178.9           1.50  
+setup, D falling (ps)         373.9           74.3            5.03  
+hold, D rising (ps)           -220.3          -164.0          1.34  
+hold, D falling (ps)          -331.3          -60.2           5.50  
+leakage, mean of states (pW)  1487.5          1700.6          0.87  
+D capacitance (fF)            3.7             2.1             1.73  
+GATE capacitance (fF)         2.3             2.1             1.08  
+============================  ==============  ==============  ======

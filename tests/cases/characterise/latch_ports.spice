@@ -1,0 +1,10 @@
+* =============================================================================
+* latch_ports.spice          output stage of rh_dlhq_1, readable
+* =============================================================================
+
+.subckt rh_dlhq_1 D GATE Q VDD VSS
+X0 Q lb VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+X1 Q lb VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+Cw0 D VSS 1.7124e-16
+Rw0 GATE clk_n 12.5
+.ends

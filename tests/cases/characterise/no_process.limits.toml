@@ -1,0 +1,8 @@
+# =============================================================================
+# no_process.limits.toml          corner without its process
+# =============================================================================
+
+[[corner]]
+name    = "typ_1p20V_25C"
+vdd     = 1.2
+temp    = 25

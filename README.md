@@ -48,7 +48,10 @@ stage extract: wall 12.3 s, cpu 0.41 core-min, exit 0
 ```
 
 The single steps can also be run on their own with `make cells`,
-`make extract`, `make signoff` and `make unit`.
+`make extract`, `make characterise`, `make views`, `make signoff` and
+`make unit`. `make characterise` writes the Liberty of every corner to
+`build/lib/` from the extracted netlists, and `make views` writes the Verilog
+models with their specify blocks to `build/verilog/`.
 
 ## 4. Requirements
 
@@ -88,12 +91,12 @@ the folders that later parts fill are listed with what they hold now.
 | `iterchain/`    | Python package with the kit, layout and view generators  |
 | `cells/CELL/`   | Schematic and cell plan of each cell                     |
 | `lef/`          | Committed LEF views, written by `iterchain`              |
-| `verilog/`      | Committed Verilog views                                  |
-| `doc/`          | Library description, design review, CI time budget       |
+| `lib/`          | Committed Liberty views, written by the characteriser    |
+| `verilog/`      | Committed Verilog views, written from the typical Liberty |
+| `doc/`          | Library description, characterisation, design review, CI time budget |
 | `signoff/`      | Sign-off configuration, limits and list of open items    |
 | `tests/`        | Unit tests, with the inputs they read in `cases/`        |
 
-The Liberty views (`lib/`), the files taken from elsewhere
-(`tests/fixtures/`) and the planted faults (`tests/faults/`) do not exist
-yet. They come with the characteriser and the first flip-flop, and the open
-items in `signoff/pending` name them.
+The files taken from elsewhere (`tests/fixtures/`) and the planted faults
+(`tests/faults/`) do not exist yet. The faults come with the first
+flip-flop, and the open items in `signoff/pending` name them.
