@@ -407,7 +407,10 @@ covers each.
      - Only the drain diffusion on the node's own net counts, in both rows
        (doc/library.rst, section 1). The rest of a device is not part of the
        node.
-     - The geometry testbench geometry_rh_dlhq_1 with a pair checked against
-       the plan's column coordinates, and its unit cases. It is not built
-       yet. Pending: ``rhcells:spec:node_spacing_rh_dlhq_1``.
+     - The geometry testbench geometry_rh_dlhq_1 (iterchain/geometry.py),
+       which signoff runs for the row node_spacing_rh_dlhq_1.
+       tests/test_geometry.py holds its LA-LB pair against the plan's column
+       coordinates (2.50 um), every pair against the plan, and a case in
+       which a VSS diffusion sits close to the other node while the node
+       drains are far apart.
 

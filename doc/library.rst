@@ -67,9 +67,11 @@ rh_cfgq_1     configuration register, loads D while DE   CLK D DE Q             
               is high, no reset
 ============  =========================================  =======================  =======  ==========================  ==================
 
-rh_dlhq_1 has its layout, schematic, LEF and Verilog function model, and is in
-sign-off for drc, abutment, lvs, lef, original and pex. Its Liberty and SEU
-testbench follow with the characteriser.
+rh_dlhq_1 has its layout, schematic, LEF, Liberty at both corners and a
+Verilog model with specify delays, and is in sign-off for drc, abutment, lvs,
+lef, original, pex, logic, liberty, arcs and its geometry rows. Its
+characterisation and a comparison with sg13g2_dlhq_1 are given in
+doc/characterisation.rst.
 
 3 Row template
 ==============

@@ -37,7 +37,7 @@ environment `.venv` and install the package into it first.
 | Command     | Action                                                      |
 |-------------|-------------------------------------------------------------|
 | `make`      | Builds every cell and view, extracts them, runs sign-off    |
-| `make test` | Runs the unit tests, then the same build and sign-off       |
+| `make test` | Draws and extracts the cells, runs the unit tests, then the same build and sign-off |
 
 The cells are written to `build/gds/` and `build/lef/`, and `make clean`
 removes `build/`. Every step ends with one line that gives its wall time and
