@@ -14,7 +14,7 @@ STAGE    = $(PYTHON) -m iterchain.stage
 BOOT     = python3 iterchain/stage.py
 
 .DEFAULT_GOAL := all
-.PHONY: all test setup cells extract characterise views signoff unit clean
+.PHONY: all test setup cells extract characterise views geometry seu report signoff unit clean
 
 # -----------------------------------------------------------------------------
 # Top level
@@ -49,8 +49,12 @@ $(VENV)/.installed: pyproject.toml | $(VENV)/bin/python
 cells:
 	$(STAGE) draw -- $(PYTHON) -m iterchain build
 
+# The library's cells and the kit's reference flip-flop of the SEU study
+CELLS     = $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
+REFERENCE = sg13g2_dfrbp_1
+
 extract: cells
-	$(STAGE) extract -- $(SIGNOFF) extract $(CONFIG)
+	$(STAGE) extract -- $(SIGNOFF) extract $(CONFIG) $(CELLS) $(REFERENCE)
 
 characterise: extract
 	$(STAGE) characterise -- $(PYTHON) -m iterchain.characterise
@@ -58,7 +62,16 @@ characterise: extract
 views: characterise
 	$(STAGE) views -- $(PYTHON) -m iterchain.verilog
 
-signoff: views
+geometry: extract
+	$(STAGE) geometry -- sh -c 'for cell in $(CELLS); do $(PYTHON) -m iterchain.geometry $$cell || exit 1; done'
+
+seu: extract
+	$(STAGE) seu -- $(PYTHON) -m iterchain.seu.study
+
+report: seu geometry
+	$(STAGE) report -- $(PYTHON) -m iterchain.seu.report
+
+signoff: views report
 	@echo "==== open items (signoff/pending) ===="
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending)"; fi
 	$(STAGE) signoff -- $(SIGNOFF) run $(CONFIG)

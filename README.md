@@ -48,10 +48,15 @@ stage extract: wall 12.3 s, cpu 0.41 core-min, exit 0
 ```
 
 The single steps can also be run on their own with `make cells`,
-`make extract`, `make characterise`, `make views`, `make signoff` and
-`make unit`. `make characterise` writes the Liberty of every corner to
-`build/lib/` from the extracted netlists, and `make views` writes the Verilog
-models with their specify blocks to `build/verilog/`.
+`make extract`, `make characterise`, `make views`, `make seu`,
+`make geometry`, `make report`, `make signoff` and `make unit`.
+`make characterise` writes the Liberty of every corner to `build/lib/` from
+the extracted netlists, and `make views` writes the Verilog models with their
+specify blocks to `build/verilog/`. `make seu` runs the SEU study of the cells
+and of the kit's sg13g2_dfrbp_1 at the typical corner into `build/seu/`,
+`make geometry` measures node spacing and device width into
+`build/geometry/`, and `make report` writes `build/doc/seu_study.rst` from
+both.
 
 ## 4. Requirements
 
@@ -93,7 +98,7 @@ the folders that later parts fill are listed with what they hold now.
 | `lef/`          | Committed LEF views, written by `iterchain`              |
 | `lib/`          | Committed Liberty views, written by the characteriser    |
 | `verilog/`      | Committed Verilog views, written from the typical Liberty |
-| `doc/`          | Library description, characterisation, design review, CI time budget |
+| `doc/`          | Library description, characterisation, SEU study, design review, CI time budget |
 | `signoff/`      | Sign-off configuration, limits and list of open items    |
 | `tests/`        | Unit tests, with the inputs they read in `cases/`        |
 
