@@ -14,18 +14,20 @@ core-minutes. ``make test`` runs every stage through ``iterchain.stage``, which
 prints the wall time and the CPU time of the stage's processes in
 core-minutes.
 
-The figures below come from one run of ``taskset -c 0,1 bash .ci/run`` with
-HOME unset, in a clean clone of commit 0ea71b4 with the locked files beside
-it, on this project's 8-core AMD EPYC machine pinned to cores 0 and 1. The
-run ended with SIGNOFF OPEN after 42 s of wall time.
+The figures below come from one run of ``taskset -c 0,1 bash .ci/run`` in a
+clean clone of commit bdde207 with the locked files beside it, on this
+project's 8-core machine pinned to cores 0 and 1. The run ended with
+SIGNOFF OPEN after 407 s of wall time.
 
 2 Stages
 ========
 
 Table 1 compares each measured stage with the release 1 budget of the
 architecture, section 13. Only rh_dlhq_1 is built, so the figures cover one
-cell, with no Liberty, no SEU testbench, no study, no routed block and no
-faults.
+cell with its Liberty at two corners, its SEU testbench and the SEU study of
+rh_dlhq_1 and sg13g2_dfrbp_1, with no routed block and no faults. The draw
+and extract stages run twice, once ahead of the unit tests and once in the
+build, and both runs are counted.
 
 .. list-table:: Table 1. Measured stages against the budget
    :header-rows: 1
@@ -37,24 +39,24 @@ faults.
      - Measured (core-min)
      - Budget (core-min)
    * - install and unit tests
-     - venv, setup, unit (50 tests)
-     - 22.5
-     - 0.37
+     - venv, setup, unit (269 tests)
+     - 76.9
+     - 1.27
      - 3
    * - draw cells, write views, signoff extract
-     - draw, extract
-     - 1.5
-     - 0.03
+     - draw, extract (twice), views, geometry, report
+     - 7.2
+     - 0.14
      - 2
    * - characterisation, two corners
-     - characterise (rh_dlhq_1 only, pinned run of section 4)
-     - 184.9
-     - 6.04
+     - characterise (rh_dlhq_1)
+     - 199.5
+     - 6.50
      - 36
    * - SEU study, typical corner
-     - not built
-     - n/a
-     - n/a
+     - seu (rh_dlhq_1 and sg13g2_dfrbp_1)
+     - 59.4
+     - 1.90
      - 15
    * - routed test block
      - not built
@@ -62,29 +64,31 @@ faults.
      - n/a
      - 8
    * - signoff binding SEU testbenches
-     - not built
-     - n/a
-     - n/a
+     - within signoff (seu_rh_dlhq_1, two corners)
+     - see below
+     - about 0.4
      - 6
    * - signoff run, other checks and faults
-     - signoff (one cell, no faults)
-     - 17.1
-     - 0.50
+     - signoff (one cell, no faults, with its SEU testbench)
+     - 61.5
+     - 1.75
      - 35
    * - total release 1
      -
-     - 41.1
-     - 0.90
+     - 404.5
+     - 11.56
      - 105
 
 3 Notes
 =======
 
-The signoff stage took 0.50 core-minutes for drc, abutment, lvs, pex, lef,
-original, logic at two corners and the rebuilt LEF of one latch. The logic
-check at two corners took 13 s of its wall time. The stages that are not built
-stay on the pending list under ``project:budget`` until the issue that builds
-each one measures it on two pinned cores.
+The signoff stage took 1.75 core-minutes for drc, abutment, lvs, pex, lef,
+original, logic, liberty and arcs at two corners, the rebuilt views, the
+geometry testbench and the binding SEU testbench. The SEU testbench is one
+ngspice run of 14 instances at each corner, and it took 0.20 core-minutes at
+the typical corner and 0.19 at the slow one when it was run alone. The study
+runs 52 jobs for the two cells. The stages that are not built stay on the
+pending list under ``project:budget``.
 
 4 Characterisation
 ==================

@@ -47,9 +47,10 @@ Table 1 lists the findings of the first review.
        105 core-minutes (the architecture, section 13).
      - ``make test`` prints the core-minutes of every stage
        (iterchain/stage.py, tests/test_stage.py), and doc/budget.rst holds the
-       measurement on two cores. The characterisation and SEU stages are not
-       built, so their figures wait under ``project:budget``,
-       ``project:characteriser`` and ``project:seu_study``.
+       measurement on two cores. Characterisation of rh_dlhq_1 took 6.50
+       core-minutes, which scales to about 81 for the eight cells, over the
+       36 booked (doc/budget.rst, section 4). It stays under
+       ``project:budget``.
    * - 2
      - Reset and set give the opposite Q
      - serious
@@ -132,8 +133,11 @@ Table 1 lists the findings of the first review.
      - The study hits the clock, enable and complement nodes with D equal to Q
        and opposite, and compares the one-buffer rh_dfrbpq_1 with the
        two-buffer rh_ddfrbpq_1 (the architecture, section 8.3).
-     - The study's report for rh_dfrbpq_1 and rh_ddfrbpq_1 in
-       doc/seu_study.rst. Pending: ``project:seu_study``.
+     - The study's report in doc/seu_study.rst. On rh_dlhq_1 it found a
+       hit on clk_n with GATE closed and D opposite to Q flipping the latch
+       at 18.4 fC, which stands on the pending list as
+       ``project:seu:rh_dlhq_1:clk_n``. The flip-flops are not built.
+       Pending: ``project:seu_study``.
    * - 9
      - Planted faults that do not fire
      - serious

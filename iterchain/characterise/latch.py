@@ -60,6 +60,17 @@ def supply(index):
     return f"VDD{index} vdd{index} 0 {{vdd}}"
 
 
+def single_instance(cell, netlist):
+    """One instance on nets d, gate and q with its own supply and 1 fF on Q."""
+    nets = {cell.data: "d", cell.enable: "gate", cell.output: "q", "VDD": "vdd0", "VSS": "vss"}
+    return [supply(0), instance(cell, netlist, 0, nets), "CL0 q 0 1f"]
+
+
+def keep(name):
+    """Move a measured vector into the const plot before the next analysis drops it."""
+    return [f"set skept = $&{name}", "destroy all", f"let {name} = $skept"]
+
+
 # -----------------------------------------------------------------------------
 # Delay, slew and output energy: one deck for each arc and input slew
 # -----------------------------------------------------------------------------
@@ -168,10 +179,7 @@ def constraint_job(cell, netlist, corner, kind, data_edge):
              f".param tc={seconds(closing)} sk=0 rd=1e-10 rg=1e-10",
              "VG gate 0 pwl(0 {vdd} {tc - rg/2} {vdd} {tc + rg/2} 0)",
              f"VD d 0 pwl(0 {start} {data_time[0]} {start} {data_time[1]} {final})",
-             supply(0),
-             instance(cell, netlist, 0, {cell.data: "d", cell.enable: "gate", cell.output: "q",
-                                         "VDD": "vdd0", "VSS": "vss"}),
-             "CL0 q 0 1f"]
+             *single_instance(cell, netlist)]
 
     control = [".control", "set num_threads=1"]
     expected = []
@@ -187,7 +195,7 @@ def constraint_job(cell, netlist, corner, kind, data_edge):
                 control += [f"alterparam sk = {seconds(reference)}", "reset", f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",
                             f"meas tran ref{tag} trig v(d) val={level['mid']} {edge_word} "
                             f"targ v(q) val={level['mid']} {edge_word}",
-                            f"set sref = $&ref{tag}", "destroy all", f"let ref{tag} = $sref"]
+                            *keep(f"ref{tag}")]
                 compare = ">=" if data_edge else "<="
                 settled = f"qe >= {level['near1']}" if data_edge else f"qe <= {level['near0']}"
                 trial = [f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",
@@ -249,10 +257,7 @@ def pulse_job(cell, netlist, corner):
              "{to - rg/2} 0 {to + half} {top} {to + tw - half + 1e-13} {top} {to + tw + rg/2} 0)",
              f"VD d 0 pwl(0 {{vdd - dv}} {seconds(close + 0.3 * NS - side / 2)} {{vdd - dv}} "
              f"{seconds(close + 0.3 * NS + side / 2)} {{dv}})",
-             supply(0),
-             instance(cell, netlist, 0, {cell.data: "d", cell.enable: "gate", cell.output: "q",
-                                         "VDD": "vdd0", "VSS": "vss"}),
-             "CL0 q 0 1f"]
+             *single_instance(cell, netlist)]
 
     control = [".control", "set num_threads=1"]
     expected = []
@@ -268,7 +273,7 @@ def pulse_job(cell, netlist, corner):
                         f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",
                         f"meas tran ref{tag} trig v(gate) val={level['mid']} rise=1 "
                         f"targ v(q) val={level['mid']} {edge_word}",
-                        f"set sref = $&ref{tag}", "destroy all", f"let ref{tag} = $sref"]
+                        *keep(f"ref{tag}")]
             compare = ">=" if written else "<="
             settled = f"qe >= {level['near1']}" if written else f"qe <= {level['near0']}"
             trial = [f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",

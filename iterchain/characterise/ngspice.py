@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 
 from iterchain.characterise import CharacteriseError
+from iterchain.kit import KitError, pdk_root
 
 RESULT = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)",
                     re.MULTILINE)
@@ -17,15 +18,12 @@ RESULT = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[e
 HANG_SECONDS = 900
 
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set")
-    return Path(root)
-
-
 def spiceinit():
-    path = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        root = pdk_root()
+    except KitError as error:
+        raise CharacteriseError(str(error))
+    path = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not path.is_file():
         raise CharacteriseError(f"{path}: the kit's .spiceinit is missing")
     return path
