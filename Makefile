@@ -56,11 +56,15 @@ REFERENCE = sg13g2_dfrbp_1
 extract: cells
 	$(STAGE) extract -- $(SIGNOFF) extract $(CONFIG) $(CELLS) $(REFERENCE)
 
+# Cells with a characterised function; a drawn cell outside this list stands
+# on signoff/pending until the characteriser takes its kind
+CHARACTERISED = rh_dlhq_1
+
 characterise: extract
-	$(STAGE) characterise -- $(PYTHON) -m iterchain.characterise
+	$(STAGE) characterise -- $(PYTHON) -m iterchain.characterise $(CHARACTERISED)
 
 views: characterise
-	$(STAGE) views -- $(PYTHON) -m iterchain.verilog
+	$(STAGE) views -- $(PYTHON) -m iterchain.verilog $(CELLS)
 
 geometry: extract
 	$(STAGE) geometry -- sh -c 'for cell in $(CELLS); do $(PYTHON) -m iterchain.geometry $$cell || exit 1; done'

@@ -118,7 +118,7 @@ measured on a single transparent instance driven by a PULSE source with edges
 of 0.161 ns (0.0966 ns from 20 % to 80 %), with gear integration and a step of
 at most 1 ps. The 50 % crossings of D and Q are found with ``meas ... when``.
 Each Liberty edge must match the measured edge of its own sense and must miss
-the opposite one. Note that cell_fall is 33 % above cell_rise at this point.
+the opposite one. Note that cell_fall is 26 % above cell_rise at this point.
 
 3.3 Load slope
 --------------
@@ -133,21 +133,21 @@ the opposite rail by a source.
 -----------
 
 The table below holds the figures of the run
-``.venv/bin/python -m pytest tests/test_second_opinion.py -v -s`` on 2026-12-20,
-which took 5.8 s. The ratio is the second opinion over the Liberty figure.
+``.venv/bin/python -m pytest tests/test_second_opinion.py -q -s`` on 2026-12-20
+after the latch was redrawn by the dense assembler, which took 4.7 s. The ratio is the second opinion over the Liberty figure.
 
 =============================  ===========  ==============  ======  ===================
 figure                         Liberty      second opinion  ratio   required
 =============================  ===========  ==============  ======  ===================
 leakage D&!GATE&!Q             322.422 pW   322.422 pW      1.0000  within 10 %
-leakage D&!GATE&Q              258.361 pW   258.361 pW      1.0000  within 10 %
-Q=1 hold against D&!GATE&!Q    322.422 pW   258.361 pW      0.8013  outside 10 %
-cell_rise                      0.38169 ns   0.38185 ns      1.0004  within 3 %
-cell_fall                      0.50641 ns   0.50642 ns      1.0000  within 3 %
-falling Q against cell_rise    0.38169 ns   0.50642 ns      1.3268  outside 3 %
-rising Q against cell_fall     0.50641 ns   0.38185 ns      0.7540  outside 3 %
-cell_rise load slope           2.819 ns/pF  2.635 ns/pF     0.935   within a factor 2
-cell_fall load slope           2.364 ns/pF  2.151 ns/pF     0.910   within a factor 2
+leakage D&!GATE&Q              258.360 pW   258.360 pW      1.0000  within 10 %
+Q=1 hold against D&!GATE&!Q    322.422 pW   258.360 pW      0.8013  outside 10 %
+cell_rise                      0.37526 ns   0.37539 ns      1.0004  within 3 %
+cell_fall                      0.47349 ns   0.47349 ns      1.0000  within 3 %
+falling Q against cell_rise    0.37526 ns   0.47349 ns      1.2618  outside 3 %
+rising Q against cell_fall     0.47349 ns   0.37539 ns      0.7928  outside 3 %
+cell_rise load slope           2.813 ns/pF  2.635 ns/pF     0.937   within a factor 2
+cell_fall load slope           2.312 ns/pF  2.151 ns/pF     0.930   within a factor 2
 =============================  ===========  ==============  ======  ===================
 
 The slope estimates come from saturation currents of 236.7 uA (pull-up, 3.80
@@ -160,8 +160,8 @@ The tables below set rh_dlhq_1 beside the kit's sg13g2_dlhq_1 at an input slew
 of 96.6 ps and a load of 23.4 fF. Setup and hold are interpolated in both
 libraries at 96.6 ps on both pins, because neither constraint grid holds that
 point. They were printed by ``python -m iterchain.compare`` from the
-committed lib/, which ``make signoff`` wrote on the change that added the
-characteriser. signoff's rebuilt check holds every later build within 1 % of
+committed lib/, which ``make signoff`` wrote on the change that redrew the
+latch with the dense assembler (27 sites). signoff's rebuilt check holds every later build within 1 % of
 it.
 
 Note that the kit's criterion for setup and hold is not published with its
@@ -174,18 +174,18 @@ Table 4.1 gives the typical corner (tt, 1.20 V, 25 C).
 ============================  ==============  ==============  ======
 figure                        rh_dlhq_1       sg13g2_dlhq_1   ratio 
 ============================  ==============  ==============  ======
-area (um2)                    58.1            30.8            1.88  
-D to Q rise (ps)              381.7           276.8           1.38  
-D to Q fall (ps)              506.4           246.2           2.06  
-GATE to Q rise (ps)           407.4           250.9           1.62  
-GATE to Q fall (ps)           459.5           251.6           1.83  
-setup, D rising (ps)          165.4           117.6           1.41  
-setup, D falling (ps)         248.4           44.7            5.55  
-hold, D rising (ps)           -140.1          -108.0          1.30  
-hold, D falling (ps)          -222.0          -35.6           6.23  
+area (um2)                    49.0            30.8            1.59  
+D to Q rise (ps)              375.3           276.8           1.36  
+D to Q fall (ps)              473.5           246.2           1.92  
+GATE to Q rise (ps)           426.1           250.9           1.70  
+GATE to Q fall (ps)           452.1           251.6           1.80  
+setup, D rising (ps)          155.6           117.6           1.32  
+setup, D falling (ps)         237.3           44.7            5.30  
+hold, D rising (ps)           -103.1          -108.0          0.95  
+hold, D falling (ps)          -208.8          -35.6           5.86  
 leakage, mean of states (pW)  287.9           368.5           0.78  
-D capacitance (fF)            3.8             2.3             1.67  
-GATE capacitance (fF)         2.4             2.3             1.03  
+D capacitance (fF)            3.4             2.3             1.47  
+GATE capacitance (fF)         2.0             2.3             0.90  
 ============================  ==============  ==============  ======
 
 Table 4.2 gives the slow corner (ss, 1.08 V, 125 C).
@@ -193,16 +193,16 @@ Table 4.2 gives the slow corner (ss, 1.08 V, 125 C).
 ============================  ==============  ==============  ======
 figure                        rh_dlhq_1       sg13g2_dlhq_1   ratio 
 ============================  ==============  ==============  ======
-area (um2)                    58.1            30.8            1.88  
-D to Q rise (ps)              605.5           417.1           1.45  
-D to Q fall (ps)              786.8           373.1           2.11  
-GATE to Q rise (ps)           648.8           377.3           1.72  
-GATE to Q fall (ps)           738.1           384.5           1.92  
-setup, D rising (ps)          269.1           178.9           1.50  
-setup, D falling (ps)         373.9           74.3            5.03  
-hold, D rising (ps)           -220.3          -164.0          1.34  
-hold, D falling (ps)          -331.3          -60.2           5.50  
-leakage, mean of states (pW)  1487.5          1700.6          0.87  
-D capacitance (fF)            3.7             2.1             1.73  
-GATE capacitance (fF)         2.3             2.1             1.08  
+area (um2)                    49.0            30.8            1.59  
+D to Q rise (ps)              589.3           417.1           1.41  
+D to Q fall (ps)              731.5           373.1           1.96  
+GATE to Q rise (ps)           674.6           377.3           1.79  
+GATE to Q fall (ps)           726.1           384.5           1.89  
+setup, D rising (ps)          253.1           178.9           1.41  
+setup, D falling (ps)         358.1           74.3            4.82  
+hold, D rising (ps)           -152.0          -164.0          0.93  
+hold, D falling (ps)          -306.7          -60.2           5.09  
+leakage, mean of states (pW)  1487.1          1700.6          0.87  
+D capacitance (fF)            3.2             2.1             1.52  
+GATE capacitance (fF)         2.0             2.1             0.93  
 ============================  ==============  ==============  ======

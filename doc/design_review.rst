@@ -418,3 +418,130 @@ covers each.
        which a VSS diffusion sits close to the other node while the node
        drains are far apart.
 
+
+5 Review of the latch access amendment
+======================================
+
+rh_dlhq_1 measured too slow after layout (D to Q falling 506 ps at tt against
+246 ps for sg13g2_dlhq_1), because the node written high waits for a
+threshold-limited nMOS pass and then for the interlock. The project amended
+the storage cell of rh_dlhq_1 (A4): every storage node gets a pMOS access
+device of 0.60 um gated by CLK_N beside its nMOS access device, so each node
+is written through a transmission gate, and the data buffer and the output
+inverter are widened. One fresh review of the plan with this amendment,
+against the requirements alone, gave the three findings of Table 6. Each was
+shown with a failing case, the first two in schematic simulation and the
+third by reading the cell plan. The amended schematic, with the fix of
+finding 5.1, has 29 devices. It is not drawn yet, because the dense
+assembler could not route the four pMOS access gates beside the nMOS ones,
+so rh_dlhq_1 keeps its nMOS access devices and stands on signoff/pending
+under project:latch_speed:rh_dlhq_1.
+
+.. list-table:: Table 6. Findings of the review of the latch access amendment
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 5.1
+     - CLK_N now drives four pMOS access gates across the storage columns
+       besides CLK_P's inverter, so GATE's 0.42 um and 0.30 um inverter
+       drives 3.8 um of gate. With CLK_N given the wiring of CLK_P, D to Q
+       falling is 1.70 times the kit's delay at tt and GATE to Q 1.61 to
+       1.70 times, over the 1.5 of the goal.
+     - serious for the delay goal
+     - GATE's inverter is widened to 0.84 um and 0.55 um, and D_P gets its
+       own inverter of D (D_X), so it no longer waits for the loaded D_N.
+       The schematic testbench keeps every single hit held and every pair
+       hit flipped at both corners.
+     - The Liberty of the redrawn, extracted latch at both corners against
+       the kit's figures (doc/library.rst), and tests/test_dlhq_schematic.py.
+   * - 5.2
+     - Copied to the flip-flops as it stands, the amendment breaks them. In
+       rh_dfrbpq_1, CLK_N is the master's own enable. A pMOS access on CLK_N
+       in the master makes the flip-flop transparent while CLK is high, and
+       with the phases swapped all eight pMOS access devices conduct during
+       reset and fight the pull-downs (148 uA at tt for one register).
+     - serious for the other cells
+     - The amendment stays in rh_dlhq_1. A cell that takes it later gates
+       each storage cell's pMOS access by the exact complement of that
+       cell's own nMOS enable, reset included.
+     - Not built. rh_dfrbpq_1 keeps nMOS access devices only. A cell that
+       takes pMOS access needs a testbench with RESET_B low, D opposite and
+       both CLK levels that checks Q and the supply current.
+   * - 5.3
+     - The first latch plan put CLK_N and D_P on one Metal3 track, which held
+       only while CLK_N ended at column 5. With pMOS access beside every
+       node, CLK_N crosses the storage columns and would short to D_P.
+     - minor
+     - The redrawn plan routes every crossing net through the dense
+       assembler's track assignment (Metal1 channel tracks, eight Metal3
+       tracks at 0.41 um).
+     - The assembler's crossing count and signoff's lvs on the redrawn
+       rh_dlhq_1.
+
+6 Review of the dense assembler
+===============================
+
+The findings of the second round that concern the assembler (16 to 22) were
+carried into the dense assembler, which redrew rh_dlhq_1 in 27 sites. Table 7
+lists each with the test or run that covers it and what is still open.
+
+.. list-table:: Table 7. Assembler findings and their cover
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - No.
+     - Finding
+     - Cover
+   * - 16
+     - Column-per-contact placement cannot fit the flip-flops
+     - Gates at 0.51 um across a contact and 0.31 um in series, off the site
+       grid: test_gates_at_the_contacted_pitch_are_drawn, the series and
+       strip cases at the limit and 5 nm under it in tests/test_assembler.py,
+       and signoff's drc, lvs and abutment on the 27-site rh_dlhq_1. The
+       latch misses its 24 sites by three and rh_dfrbpq_1 is not drawn
+       (project:assembler:latch_sites, project:assembler:tracks).
+   * - 17
+     - Metal1 joins cut the Metal1 channel
+     - Metal2 drain joins and risers, interval colouring on the three Metal1
+       tracks with Metal3 overflow, and the per-layer count at every x:
+       test_nets_filling_the_metal1_tracks_take_no_metal3,
+       test_one_net_more_overflows_to_metal3,
+       test_one_net_past_both_layers_is_refused_naming_x_and_layer,
+       test_nets_whose_spans_touch_never_share_a_track. The flip-flop needs a
+       fourth Metal1 net across the cell with the present pads, which is
+       still open (project:assembler:tracks).
+   * - 18
+     - No room for a gate pad between two risers
+     - test_wide_gate_pad_is_kept_off_a_track_beside_its_activ and
+       test_wide_device_contacts_stop_short_of_the_highest_track, and
+       signoff's drc on rh_dlhq_1.
+   * - 19
+     - nodes_adjacent that stops the build
+     - Not built. The fault comes with rh_dfrbpq_1's plan
+       (project:fault:nodes_adjacent).
+   * - 20
+     - Pins off the block's Metal2 track grid
+     - Metal1 pin runs of at least 0.71 um:
+       test_every_placement_finds_a_track_on_each_pin,
+       test_metal2_over_the_run_takes_the_access_away and, for every cell
+       plan, test_every_pin_meets_a_block_track_in_all_seven_placements.
+       signoff's routed check waits for the test block (rhcells:routed).
+   * - 21
+     - Cell Metal2 beside the power grid's via stacks
+     - The rail band check: test_metal_at_the_band_edge_passes,
+       test_metal_a_step_inside_the_band_is_refused and
+       test_riser_to_the_lowest_track_stops_at_the_band_edge.
+   * - 22
+     - GDS database unit of 5 nm
+     - The cells are written with a 1 nm unit (iterchain/__main__.py).
+       signoff's routed check waits for the test block (rhcells:routed).
+
+The Metal1 channel tracks sit at 0.39 um pitch (y = 1.555, 1.945 and
+2.335 um), not at the 0.34 um of the architecture, section 6.2, because a
+Via1 landing needs 0.21 um of Metal1. Three tracks still fit between the pad
+rows.

@@ -91,18 +91,28 @@ well tie         Activ strip under VDD across the full width, inside NWell
 NWell            y = 1.75 um to 0.39 um above the top edge, 0.24 um past both
                  sides, the bottom edge of every kit row cell within 0.62 um
                  (NW.b) of its sides
-pins             Metal1 with Metal1.pin and a Metal1.text label, on the 0.48 um
-                 x grid where possible
-inner wiring     Metal1 horizontal, Metal2 vertical, Metal3 horizontal. Metal2
-                 and Metal3 are LEF OBS.
-access point     one per signal pin, a Via1 to Via3 stack on the 0.48 um x grid
-                 clear of the cell's Metal2 and Metal3
+pins             Metal1 runs of at least 0.71 um in x on a channel track, with
+                 Metal1.pin and a Metal1.text label, so a 0.42 um Metal2 track
+                 of the block crosses each run in all seven placements
+inner wiring     gates at 0.51 um across a contact and 0.31 um in series, off
+                 the site grid; Metal1 channel tracks (three, at y = 1.555,
+                 1.945 and 2.335 um), Metal2 risers and drain joins, Metal3
+                 overflow tracks. Metal2 and Metal3 are LEF OBS.
+rail bands       no cell Metal2 or Metal3 below y = 0.355 um or above
+                 y = 3.425 um, where the block's power grid drops via stacks
+access point     one per signal pin, a Via1 to Via3 stack on its run at a
+                 0.42 um track, clear of the cell's Metal2 and Metal3
+antenna          ANTENNAGATEAREA on each input and ANTENNADIFFAREA on each
+                 output in the LEF, from the drawn gates and diffusions
 boundary         prBoundary.boundary (189/4) equal to the cell outline
 ===============  ================================================================
 
 Metal3 is needed inside the cells because about 13 nets cross the middle of an
-interleaved flip-flop, more than Metal1 and Metal2 carry in one row. The
-access point lets OpenROAD and the channel router reach every pin from Metal4.
+interleaved flip-flop, more than the three Metal1 channel tracks carry. The
+assembler gives horizontal nets to the Metal1 tracks first and the rest to
+Metal3, and refuses a plan that needs more tracks at some x than a layer
+offers there. The access point lets OpenROAD and the channel router reach
+every pin from Metal4.
 
 4 Storage cell
 ==============
@@ -135,17 +145,52 @@ and then CLK_P, and D passes through two inverters to D_N and D_P. While GATE
 is high, four nMOS access devices on CLK_P write LA and LC from D_P and LB and
 LD from D_N. Q is driven by an inverter from LB, so Q equals LA.
 
-In the row the four nodes are separated by the data inverters and the output
-inverter, and the gate buffer sits at the left end. The two gates beside each
-node contact are drawn at the Cnt_f distance from it, so each node diffusion is
-0.38 um wide in the n row and 0.34 um in the p row (LA from 4.13 to 4.51 um and
-from 4.17 to 4.51 um). Neighbouring nodes are six columns (2.88 um) apart,
-which leaves 2.50 um between their n diffusions and 2.54 um between their p
-diffusions, and LC and LD are eight columns apart. These distances follow from the plan and the rule values. The
-measured figure waits for the geometry testbench (row node_spacing_rh_dlhq_1).
-The cell is 32 sites (15.36 um) wide. Its area figure in ``signoff run`` is
-58.06 um2, against 30.84 um2 for sg13g2_dlhq_1. The latch has no reset and powers up in an unknown state,
-so its function is judged after the first write.
+In the row the storage nodes are placed in the order LA, LC, LB, LD, and the
+output inverter, the gate buffer and the data inverters sit between them. The
+dense assembler draws the latch in 27 sites (12.96 um, 48.99 um2) with 22
+devices, against 17 sites and 30.84 um2 for sg13g2_dlhq_1. It printed the
+node pair distances below when it drew the cell, and the geometry testbench
+measures the same least figure. LA-LC, LB-LC and LB-LD sit exactly at the
+2.5 um limit, so the plan has no margin.
+
+========  ============
+pair      distance (um)
+========  ============
+LA-LC     2.500
+LB-LC     2.500
+LB-LD     2.500
+LA-LB     5.380
+LC-LD     5.380
+LA-LD     8.260
+========  ============
+
+The plan of 24 sites is missed by three sites, and the extracted delays are
+1.36 to 1.96 times those of sg13g2_dlhq_1, against a goal of 1.5. Both stand
+on signoff/pending (project:assembler:latch_sites and
+project:latch_speed:rh_dlhq_1). The delays before and after the redraw are
+listed below, from the characterisation runs of ``make`` on the change that
+added the characteriser (32 sites) and on the change that redrew the latch
+(27 sites), at an input slew of 96.6 ps and a load of 23.4 fF.
+
+===================  ============  ============  ============  ============
+arc                  32 sites, tt  27 sites, tt  32 sites, ss  27 sites, ss
+===================  ============  ============  ============  ============
+D to Q rise (ps)     381.7         375.3         605.5         589.3
+D to Q fall (ps)     506.4         473.5         786.8         731.5
+GATE to Q rise (ps)  407.4         426.1         648.8         674.6
+GATE to Q fall (ps)  459.5         452.1         738.1         726.1
+===================  ============  ============  ============  ============
+
+The latch has no reset and powers up in an unknown state, so its function is
+judged after the first write.
+
+Figure 1 shows the drawn latch, with VSS at the bottom and the n row above it.
+The picture is written by ``python -m iterchain.picture rh_dlhq_1`` from
+build/gds/rh_dlhq_1.gds with the kit's layer colours.
+
+.. figure:: img/rh_dlhq_1.png
+
+   Figure 1. rh_dlhq_1, 27 sites
 
 5.2 rh_dfrbpq_1
 ---------------

@@ -39,6 +39,24 @@ def direction(layout, net):
     return DIRECTIONS[code]
 
 
+def antenna_areas(layout, net):
+    canvas = layout.canvas
+    activ, poly = canvas.region("Activ"), canvas.region("GatPoly")
+    gates = canvas.region("GatPoly", net=net) & activ
+    drains = (activ - poly).interacting(canvas.region("Cont", net=net))
+    return gates.area() / 1e6, drains.area() / 1e6
+
+
+def antenna_lines(layout, net, pin_direction):
+    gate_area, drain_area = antenna_areas(layout, net)
+    lines = []
+    if pin_direction in ("INPUT", "INOUT") and gate_area:
+        lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area:.4f} LAYER Metal1 ;"]
+    if pin_direction in ("OUTPUT", "INOUT") and drain_area:
+        lines.append(f"    ANTENNADIFFAREA {drain_area:.4f} LAYER Metal1 ;")
+    return lines
+
+
 def write_lef(layout):
     width = layout.width
     out = [
@@ -68,7 +86,9 @@ def write_lef(layout):
         elif net == "VSS":
             out += ["    DIRECTION INOUT ;", "    USE GROUND ;", "    SHAPE ABUTMENT ;"]
         else:
-            out += [f"    DIRECTION {direction(layout, net)} ;", "    USE SIGNAL ;"]
+            pin_direction = direction(layout, net)
+            out += [f"    DIRECTION {pin_direction} ;", "    USE SIGNAL ;"]
+            out += antenna_lines(layout, net, pin_direction)
         out += ["    PORT", "      LAYER Metal1 ;"]
         out += [f"        {line}" for line in shapes(region)]
         out += ["    END", f"  END {net}"]

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from iterchain.characterise import CharacteriseError
-from iterchain.characterise.cells import Latch, cell_function
+from iterchain.characterise.cells import Flop, Latch, cell_function
 from iterchain.characterise.__main__ import library_cells
 from iterchain.libertyfile import LibertyError, read_liberty, table, timing
 
@@ -77,14 +77,54 @@ def latch_model(cell, library, source):
     ]
 
 
+def flop_model(cell):
+    """Function of a flip-flop that has no Liberty yet, so no specify block."""
+    c, d, r, q = cell.clock, cell.data, cell.reset, cell.output
+    return [
+        "// " + "=" * 77,
+        f"// {cell.name}.v          model of the DICE flip-flop, written by iterchain.verilog",
+        "// " + "=" * 77,
+        "",
+        "// The cell is not characterised yet, so the model has no specify block.",
+        "",
+        "`timescale 1ns/1ps",
+        "",
+        f"module {cell.name} ({c}, {d}, {r}, {q});",
+        "",
+        f"    input  {c};",
+        f"    input  {d};",
+        f"    input  {r};",
+        f"    output {q};",
+        "",
+        "    reg state;",
+        "",
+        f"    always @(posedge {c} or negedge {r})",
+        f"        if (!{r})",
+        "            state <= 1'b0;",
+        "        else",
+        f"            state <= {d};",
+        "",
+        f"    assign {q} = state;",
+        "",
+        "endmodule",
+        "",
+    ]
+
+
 def write_models(cells, liberty, out):
     library = read_liberty(liberty)
     out.mkdir(parents=True, exist_ok=True)
     for name in cells:
         cell = cell_function(name)
-        if not isinstance(cell, Latch):
+        if isinstance(cell, Latch):
+            lines = latch_model(cell, library, Path(liberty))
+        elif isinstance(cell, Flop):
+            if library.find("cell", name):
+                raise CharacteriseError(f"{name}: Liberty has the cell, but no specify block is written for it")
+            lines = flop_model(cell)
+        else:
             raise CharacteriseError(f"{name}: no Verilog model is written for this kind of cell")
-        (out / f"{name}.v").write_text("\n".join(latch_model(cell, library, Path(liberty))))
+        (out / f"{name}.v").write_text("\n".join(lines))
 
 
 def main(argv=None):

@@ -7,31 +7,38 @@ MACRO rh_dlhq_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rh_dlhq_1 0 0 ;
-  SIZE 15.360 BY 3.780 ;
+  SIZE 12.960 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2288 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        POLYGON 5.655 0.590 5.655 1.550 5.610 1.550 5.610 1.860 5.655 1.860 5.655 3.300 5.865 3.300 5.865 1.860 5.910 1.860 5.910 1.550 5.865 1.550 5.865 0.590 ;
+        RECT 10.030 1.450 12.470 1.660 ;
     END
   END D
   PIN GATE
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0936 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.855 0.590 0.855 1.750 0.810 1.750 0.810 2.060 0.855 2.060 0.855 3.300 1.065 3.300 1.065 2.060 1.110 2.060 1.110 1.750 1.065 1.750 1.065 0.590 ;
+        RECT 11.560 1.840 12.470 2.050 ;
     END
   END GATE
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.895 0.660 12.105 3.210 ;
+        RECT 10.850 2.230 12.470 2.440 ;
+        RECT 5.035 0.660 5.325 1.210 ;
+        RECT 5.035 2.675 5.325 3.225 ;
     END
   END Q
   PIN VDD
@@ -40,7 +47,7 @@ MACRO rh_dlhq_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 15.360 4.000 ;
+        RECT 0.000 3.560 12.960 4.000 ;
     END
   END VDD
   PIN VSS
@@ -49,81 +56,87 @@ MACRO rh_dlhq_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 15.360 0.220 ;
+        RECT 0.000 -0.220 12.960 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 10.410 1.000 10.410 1.310 10.710 1.310 10.710 1.260 11.185 1.260 11.185 1.050 10.710 1.050 10.710 1.000 ;
-      POLYGON 4.650 2.510 4.650 2.820 4.950 2.820 4.950 2.770 5.425 2.770 5.425 2.560 4.950 2.560 4.950 2.510 ;
-      POLYGON 7.530 1.000 7.530 1.310 7.830 1.310 7.830 1.260 8.305 1.260 8.305 1.050 7.830 1.050 7.830 1.000 ;
-      RECT 0.375 0.440 0.585 3.380 ;
-      RECT 1.335 0.220 1.545 0.870 ;
-      RECT 1.335 2.960 1.545 3.560 ;
-      RECT 1.770 1.645 2.070 1.955 ;
-      RECT 10.410 2.510 10.710 2.820 ;
-      RECT 10.935 0.220 11.145 0.870 ;
-      RECT 10.935 3.020 11.145 3.560 ;
-      RECT 11.370 1.600 11.670 1.910 ;
-      RECT 12.855 0.440 13.065 0.870 ;
-      RECT 13.290 1.000 13.590 1.310 ;
-      RECT 13.815 0.440 14.025 3.380 ;
-      RECT 14.250 1.000 14.550 1.310 ;
-      RECT 14.250 2.510 14.550 2.820 ;
-      RECT 14.775 0.220 14.985 0.870 ;
-      RECT 14.775 3.020 14.985 3.560 ;
-      RECT 2.295 0.565 2.505 3.180 ;
-      RECT 3.255 0.440 3.465 0.870 ;
-      RECT 3.690 1.000 3.990 1.310 ;
-      RECT 4.215 0.440 4.425 3.380 ;
-      RECT 4.650 1.000 4.950 1.310 ;
-      RECT 5.175 0.220 5.385 0.870 ;
-      RECT 5.175 3.020 5.385 3.560 ;
-      RECT 6.135 0.440 6.345 3.210 ;
-      RECT 6.570 1.000 6.870 1.310 ;
-      RECT 7.095 0.440 7.305 3.380 ;
-      RECT 7.530 2.510 7.830 2.820 ;
-      RECT 8.055 0.220 8.265 0.870 ;
-      RECT 8.055 3.020 8.265 3.560 ;
-      RECT 8.490 1.910 8.790 2.220 ;
-      RECT 9.015 0.440 9.225 3.300 ;
-      RECT 9.450 1.000 9.750 1.310 ;
-      RECT 9.975 0.440 10.185 3.380 ;
+      RECT 0.115 0.220 0.405 0.820 ;
+      RECT 0.115 2.675 0.645 2.885 ;
+      RECT 0.115 3.070 0.405 3.560 ;
+      RECT 0.370 1.840 6.675 2.050 ;
+      RECT 0.625 0.505 0.915 0.820 ;
+      RECT 0.625 3.065 0.915 3.380 ;
+      RECT 0.880 1.450 9.810 1.660 ;
+      RECT 1.155 0.505 1.445 0.820 ;
+      RECT 1.155 2.920 1.445 3.235 ;
+      RECT 1.450 2.375 1.980 2.585 ;
+      RECT 1.690 0.220 1.980 1.215 ;
+      RECT 1.690 2.920 1.980 3.560 ;
+      RECT 10.285 0.220 10.575 1.160 ;
+      RECT 10.285 2.675 10.575 3.225 ;
+      RECT 10.795 2.675 11.085 3.560 ;
+      RECT 11.305 0.505 11.595 0.820 ;
+      RECT 11.305 3.010 11.595 3.325 ;
+      RECT 11.815 0.220 12.105 0.820 ;
+      RECT 11.815 3.010 12.105 3.560 ;
+      RECT 2.995 0.505 3.285 0.820 ;
+      RECT 3.505 0.505 3.795 0.820 ;
+      RECT 3.505 3.065 3.795 3.380 ;
+      RECT 3.775 1.005 4.305 1.215 ;
+      RECT 4.015 0.220 4.305 0.820 ;
+      RECT 4.015 3.070 4.305 3.560 ;
+      RECT 4.525 0.220 4.815 1.210 ;
+      RECT 4.525 2.675 4.815 3.560 ;
+      RECT 5.875 0.505 6.165 0.820 ;
+      RECT 6.385 0.505 6.675 0.820 ;
+      RECT 6.385 3.065 6.675 3.380 ;
+      RECT 6.655 1.005 7.185 1.215 ;
+      RECT 6.655 2.675 7.185 2.885 ;
+      RECT 6.895 0.220 7.185 0.820 ;
+      RECT 6.895 3.070 7.185 3.560 ;
+      RECT 7.405 0.220 7.695 0.945 ;
+      RECT 7.405 2.135 7.935 2.345 ;
+      RECT 7.405 2.675 7.695 3.560 ;
+      RECT 7.915 0.630 8.205 0.945 ;
+      RECT 7.915 2.675 8.205 3.225 ;
+      RECT 8.755 0.220 9.045 0.820 ;
+      RECT 8.755 1.005 9.285 1.215 ;
+      RECT 9.265 0.505 9.555 0.820 ;
+      RECT 9.265 3.065 9.555 3.380 ;
+      RECT 9.535 2.675 10.065 2.885 ;
+      RECT 9.775 0.505 10.065 0.820 ;
+      RECT 9.775 3.070 10.065 3.560 ;
     LAYER Metal2 ;
-      RECT 0.380 0.600 0.580 1.320 ;
-      RECT 1.820 0.815 2.020 1.945 ;
-      RECT 10.460 2.170 10.660 2.895 ;
-      RECT 10.940 1.010 11.140 3.505 ;
-      RECT 11.420 1.610 11.620 2.545 ;
-      RECT 12.860 0.580 13.060 1.585 ;
-      RECT 13.340 0.335 13.540 1.300 ;
-      RECT 13.820 2.935 14.020 3.660 ;
-      RECT 14.300 1.010 14.500 2.065 ;
-      RECT 14.300 2.410 14.500 3.135 ;
-      RECT 2.300 0.235 2.500 0.955 ;
-      RECT 3.260 0.480 3.460 1.205 ;
-      RECT 3.740 0.335 3.940 1.300 ;
-      RECT 4.220 1.560 4.420 2.280 ;
-      RECT 4.700 1.010 4.900 2.545 ;
-      RECT 5.180 2.520 5.380 3.505 ;
-      RECT 6.140 1.080 6.340 1.800 ;
-      RECT 6.620 0.335 6.820 1.300 ;
-      RECT 7.100 2.040 7.300 2.760 ;
-      RECT 7.580 1.775 7.780 2.810 ;
-      RECT 8.060 1.010 8.260 3.025 ;
-      RECT 8.540 1.295 8.740 2.210 ;
-      RECT 9.020 0.600 9.220 1.320 ;
-      RECT 9.500 0.335 9.700 1.300 ;
-      RECT 9.980 2.520 10.180 3.240 ;
+      POLYGON 11.305 0.355 11.305 0.555 11.350 0.555 11.350 3.260 11.550 3.260 11.550 0.555 11.595 0.555 11.595 0.355 ;
+      POLYGON 7.405 0.355 7.405 0.555 7.450 0.555 7.450 2.385 7.650 2.385 7.650 0.555 7.695 0.555 7.695 0.355 ;
+      RECT 0.160 1.950 0.360 2.925 ;
+      RECT 0.670 0.570 0.870 3.320 ;
+      RECT 1.200 0.570 1.400 3.170 ;
+      RECT 1.735 0.720 1.935 2.625 ;
+      RECT 10.330 0.720 10.530 3.265 ;
+      RECT 10.895 2.190 11.095 2.910 ;
+      RECT 3.040 0.570 3.240 1.830 ;
+      RECT 3.550 0.570 3.750 3.320 ;
+      RECT 4.060 0.965 4.260 2.240 ;
+      RECT 5.080 0.620 5.280 3.265 ;
+      RECT 5.920 0.355 6.120 1.075 ;
+      RECT 6.430 0.570 6.630 3.320 ;
+      RECT 6.940 0.965 7.140 1.830 ;
+      RECT 6.940 2.635 7.140 3.355 ;
+      RECT 7.960 0.695 8.160 3.265 ;
+      RECT 8.800 0.965 9.000 3.060 ;
+      RECT 9.310 0.570 9.510 3.320 ;
+      RECT 9.820 0.355 10.020 1.075 ;
+      RECT 9.820 1.540 10.020 2.925 ;
     LAYER Metal3 ;
-      RECT 0.335 0.860 2.065 1.060 ;
-      RECT 2.255 0.380 13.585 0.580 ;
-      RECT 3.215 0.860 9.265 1.060 ;
-      RECT 4.175 1.820 14.545 2.020 ;
-      RECT 4.655 2.300 11.665 2.500 ;
-      RECT 5.135 3.260 14.065 3.460 ;
-      RECT 6.095 1.340 13.105 1.540 ;
-      RECT 8.015 2.780 14.545 2.980 ;
+      RECT 0.115 1.995 9.555 2.195 ;
+      RECT 0.625 2.815 9.045 3.015 ;
+      RECT 1.155 1.585 3.285 1.785 ;
+      RECT 1.690 0.765 10.575 0.965 ;
+      RECT 3.505 1.585 10.065 1.785 ;
+      RECT 5.035 2.405 11.140 2.605 ;
+      RECT 7.405 0.355 11.595 0.555 ;
   END
 END rh_dlhq_1
 

@@ -61,39 +61,39 @@ library (rhcells_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
   }
   cell (rh_dlhq_1) {
-    area : 58.0608;
+    area : 48.9888;
     cell_footprint : "rh_dlhq";
-    cell_leakage_power : 1487.47;
+    cell_leakage_power : 1487.09;
     leakage_power () {
-      value : 1526.07;
+      value : 1525.71;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 1330.5;
+      value : 1330.09;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
-      value : 1386.68;
+      value : 1386.32;
       when : "!D&GATE&!Q";
     }
     leakage_power () {
-      value : 1933.98;
+      value : 1933.63;
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 1443.49;
+      value : 1443.08;
       when : "D&!GATE&Q";
     }
     leakage_power () {
-      value : 1304.1;
+      value : 1303.69;
       when : "D&GATE&Q";
     }
     pin (D) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00369235;
-      rise_capacitance : 0.00368926;
-      fall_capacitance : 0.00369235;
+      capacitance : 0.00323592;
+      rise_capacitance : 0.00323592;
+      fall_capacitance : 0.00323547;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -101,18 +101,18 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.2625, 0.07188, -0.1806", \
-            "0.49548, 0.302985, 0.04113", \
-            "1.45553, 1.26678, 0.9993" \
+            "0.25, 0.03467, -0.31665", \
+            "0.48298, 0.280775, -0.08367", \
+            "1.4449, 1.25207, 0.947625" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.35625, 0.17975, -0.05375", \
-            "0.64571, 0.46546, 0.230085", \
-            "1.83168, 1.6533, 1.4048" \
+            "0.34375, 0.16019, -0.04905", \
+            "0.61909, 0.43553, 0.21879", \
+            "1.79545, 1.60814, 1.35671" \
           );
         }
       }
@@ -123,18 +123,18 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.2125, -0.02894, 0.2328", \
-            "-0.44548, -0.26567, -0.00768", \
-            "-1.40365, -1.22009, -0.9621" \
+            "-0.15, 0.07239, 0.42195", \
+            "-0.38298, -0.173715, 0.17772", \
+            "-1.3224, -1.13563, -0.8367" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.3125, -0.136, 0.105", \
-            "-0.60902, -0.43252, -0.19527", \
-            "-1.81385, -1.63735, -1.38885" \
+            "-0.2875, -0.11453, 0.11235", \
+            "-0.58402, -0.40355, -0.18417", \
+            "-1.78322, -1.59525, -1.34212" \
           );
         }
       }
@@ -142,13 +142,13 @@ library (rhcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00799934, 0.00775131, 0.00765289, 0.00860204, 0.010336" \
+            "0.00713487, 0.0069619, 0.00694641, 0.00795511, 0.00972682" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0110479, 0.0107608, 0.010675, 0.0115622, 0.0132551" \
+            "0.00909099, 0.00889693, 0.00887724, 0.00984398, 0.0115845" \
           );
         }
       }
@@ -157,16 +157,16 @@ library (rhcells_slow_1p08V_125C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00230975;
-      rise_capacitance : 0.00230932;
-      fall_capacitance : 0.00230975;
+      capacitance : 0.00197959;
+      rise_capacitance : 0.00197959;
+      fall_capacitance : 0.00175569;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.315625, 0.436455, 0.931455" \
+            "0.340625, 0.48738, 1.08738" \
           );
         }
       }
@@ -174,13 +174,13 @@ library (rhcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0068296, 0.00665242, 0.00649566, 0.00676177, 0.0073603" \
+            "0.00711182, 0.00703777, 0.00694512, 0.00721708, 0.00780627" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00820709, 0.0080244, 0.00789026, 0.00814743, 0.00873232" \
+            "0.0079979, 0.0079197, 0.00783455, 0.0080966, 0.00867561" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.419875, 0.569898, 0.753383, 1.25021, 1.76775", \
-            "0.455544, 0.605546, 0.789031, 1.28585, 1.8034", \
-            "0.563604, 0.713741, 0.897216, 1.39405, 1.9116", \
-            "1.02962, 1.18016, 1.36339, 1.86018, 2.3778", \
-            "1.62109, 1.77831, 1.96163, 2.45817, 2.97575" \
+            "0.412032, 0.552898, 0.736426, 1.23366, 1.75134", \
+            "0.448412, 0.589276, 0.772804, 1.27004, 1.78773", \
+            "0.557441, 0.698109, 0.881551, 1.3788, 1.89652", \
+            "1.0226, 1.16279, 1.3456, 1.84273, 2.3606", \
+            "1.61048, 1.75987, 1.9431, 2.43958, 2.95732" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0736841, 0.19078, 0.423337, 1.12865, 1.86973", \
-            "0.0736711, 0.190773, 0.423327, 1.12864, 1.86973", \
-            "0.0738093, 0.190676, 0.423359, 1.12871, 1.86974", \
-            "0.0757351, 0.191278, 0.423492, 1.12871, 1.86976", \
-            "0.0833942, 0.195458, 0.424305, 1.1288, 1.86976" \
+            "0.0953832, 0.210308, 0.441882, 1.14702, 1.88807", \
+            "0.0954035, 0.210225, 0.4419, 1.14702, 1.88807", \
+            "0.0952991, 0.21023, 0.441855, 1.14701, 1.88808", \
+            "0.0981328, 0.210493, 0.44193, 1.14702, 1.88808", \
+            "0.110054, 0.21889, 0.443814, 1.14709, 1.88808" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.617307, 0.747485, 0.909034, 1.33327, 1.77307", \
-            "0.656639, 0.786771, 0.948312, 1.37254, 1.8124", \
-            "0.794822, 0.925014, 1.08653, 1.51074, 1.95072", \
-            "1.37588, 1.50603, 1.66746, 2.09159, 2.53172", \
-            "2.11467, 2.24478, 2.4062, 2.83025, 3.27038" \
+            "0.579258, 0.691654, 0.850068, 1.27392, 1.7137", \
+            "0.619053, 0.731468, 0.889876, 1.31372, 1.75356", \
+            "0.757501, 0.869912, 1.02823, 1.45206, 1.89207", \
+            "1.33979, 1.45218, 1.6103, 2.03394, 2.47415", \
+            "2.07527, 2.18765, 2.34572, 2.76917, 3.20936" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.06313, 0.163437, 0.351346, 0.90997, 1.50005", \
-            "0.0630868, 0.163395, 0.35132, 0.909955, 1.50004", \
-            "0.0630295, 0.163445, 0.351339, 0.909999, 1.50005", \
-            "0.0631644, 0.163411, 0.351368, 0.910019, 1.50005", \
-            "0.0631643, 0.163432, 0.35137, 0.91002, 1.50008" \
+            "0.0766159, 0.173396, 0.363633, 0.92454, 1.51488", \
+            "0.0764546, 0.173356, 0.363691, 0.924532, 1.51487", \
+            "0.0766013, 0.173415, 0.363671, 0.92454, 1.51488", \
+            "0.0764188, 0.173388, 0.363704, 0.924542, 1.51488", \
+            "0.0766865, 0.173392, 0.36372, 0.924547, 1.51488" \
           );
         }
       }
@@ -247,44 +247,44 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.464597, 0.613171, 0.796431, 1.29316, 1.81068", \
-            "0.500188, 0.648766, 0.832024, 1.32875, 1.84626", \
-            "0.599254, 0.747762, 0.931018, 1.42773, 1.94524", \
-            "0.828415, 0.977039, 1.1603, 1.65701, 2.17449", \
-            "1.0124, 1.1611, 1.34436, 1.84108, 2.35857" \
+            "0.502032, 0.63766, 0.820136, 1.31691, 1.8345", \
+            "0.53898, 0.674613, 0.85711, 1.35387, 1.87143", \
+            "0.643871, 0.779524, 0.96202, 1.45878, 1.97628", \
+            "0.904931, 1.04067, 1.22318, 1.72002, 2.23753", \
+            "1.11749, 1.25337, 1.4358, 1.93246, 2.44995" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0712037, 0.189454, 0.423022, 1.1287, 1.86975", \
-            "0.071184, 0.18942, 0.423022, 1.12869, 1.86973", \
-            "0.0709822, 0.18956, 0.42304, 1.1287, 1.86977", \
-            "0.0711518, 0.189554, 0.423021, 1.1287, 1.86977", \
-            "0.0711534, 0.18962, 0.423078, 1.1287, 1.86977" \
+            "0.0902652, 0.205639, 0.440725, 1.147, 1.88808", \
+            "0.0903041, 0.205633, 0.440704, 1.147, 1.88808", \
+            "0.0903004, 0.205635, 0.440695, 1.14699, 1.88808", \
+            "0.0904056, 0.205778, 0.44077, 1.147, 1.88807", \
+            "0.0903835, 0.205874, 0.440575, 1.14669, 1.88787" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.572361, 0.702585, 0.864225, 1.28844, 1.72838", \
-            "0.607913, 0.738148, 0.899787, 1.32399, 1.76396", \
-            "0.706801, 0.837047, 0.99868, 1.42288, 1.8629", \
-            "0.934774, 1.065, 1.22663, 1.65083, 2.0909", \
-            "1.11659, 1.2468, 1.40842, 1.83261, 2.27269" \
+            "0.576525, 0.689108, 0.847605, 1.27151, 1.71149", \
+            "0.613516, 0.726058, 0.884499, 1.30837, 1.7484", \
+            "0.718782, 0.831295, 0.989681, 1.41343, 1.85352", \
+            "0.980849, 1.0934, 1.25174, 1.67522, 2.11527", \
+            "1.1907, 1.30327, 1.46165, 1.8852, 2.32525" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0630946, 0.163341, 0.351266, 0.910015, 1.50008", \
-            "0.0630884, 0.163331, 0.351262, 0.910005, 1.50005", \
-            "0.0632024, 0.163379, 0.351314, 0.910027, 1.50008", \
-            "0.0630796, 0.163304, 0.351306, 0.910028, 1.50008", \
-            "0.0631468, 0.163343, 0.351283, 0.910017, 1.50008" \
+            "0.0763665, 0.173289, 0.363579, 0.92453, 1.51488", \
+            "0.0765114, 0.173291, 0.363616, 0.924537, 1.51488", \
+            "0.0765182, 0.173265, 0.36361, 0.92454, 1.51488", \
+            "0.0764277, 0.173228, 0.363595, 0.924532, 1.51488", \
+            "0.076311, 0.173296, 0.363709, 0.924777, 1.51505" \
           );
         }
       }
@@ -294,22 +294,22 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0372934, 0.037273, 0.0373757, 0.0374797, 0.0368958", \
-            "0.0370213, 0.0370009, 0.0371043, 0.0372073, 0.0366394", \
-            "0.0376317, 0.0376102, 0.0377107, 0.0378138, 0.0372895", \
-            "0.0511108, 0.051035, 0.0510909, 0.051191, 0.0508098", \
-            "0.0718544, 0.0717017, 0.0717205, 0.0717916, 0.0715552" \
+            "0.0401079, 0.0403504, 0.0405778, 0.0407832, 0.0401991", \
+            "0.039933, 0.0401751, 0.0404037, 0.0406091, 0.0400398", \
+            "0.0407332, 0.0409743, 0.0411937, 0.0414025, 0.0408809", \
+            "0.0545383, 0.0546732, 0.0548115, 0.0550065, 0.0546474", \
+            "0.0755612, 0.075581, 0.0756571, 0.0757951, 0.0755856" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0519704, 0.0519664, 0.0520447, 0.0521449, 0.0517067", \
-            "0.0523861, 0.0523836, 0.0524607, 0.0525604, 0.0521394", \
-            "0.0567545, 0.056753, 0.0568251, 0.0569219, 0.0565442", \
-            "0.0795402, 0.079534, 0.0795943, 0.0796749, 0.0793968", \
-            "0.108629, 0.108619, 0.108674, 0.108742, 0.108559" \
+            "0.0509131, 0.0507252, 0.0506924, 0.05075, 0.0502766", \
+            "0.0514185, 0.0512294, 0.0511946, 0.0512515, 0.0507963", \
+            "0.0558202, 0.0556318, 0.0555842, 0.0556385, 0.0552323", \
+            "0.0787903, 0.0785956, 0.0785143, 0.0785385, 0.0782457", \
+            "0.10779, 0.107593, 0.107502, 0.107494, 0.1073" \
           );
         }
       }
@@ -319,22 +319,22 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0299189, 0.0299711, 0.0300798, 0.0301639, 0.0295395", \
-            "0.0296164, 0.0296691, 0.0297773, 0.0298615, 0.0292515", \
-            "0.0291431, 0.0291963, 0.0293048, 0.0293869, 0.0288286", \
-            "0.0283611, 0.0284164, 0.0285238, 0.0286063, 0.0283035", \
-            "0.0277384, 0.0277964, 0.0279021, 0.0279858, 0.0278856" \
+            "0.0426441, 0.0429922, 0.0431838, 0.0433032, 0.0426232", \
+            "0.042575, 0.0429224, 0.0431157, 0.0432351, 0.0425664", \
+            "0.0424979, 0.0428456, 0.0430368, 0.0431559, 0.0425318", \
+            "0.0430783, 0.0434213, 0.0436037, 0.0437359, 0.0433839", \
+            "0.0444015, 0.0447577, 0.0449341, 0.0450688, 0.0449514" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0374568, 0.0374623, 0.0375531, 0.0376453, 0.037147", \
-            "0.0372643, 0.0372697, 0.0373602, 0.037452, 0.0369684", \
-            "0.0371231, 0.0371297, 0.0372198, 0.0373097, 0.0368706", \
-            "0.0376485, 0.0376554, 0.037745, 0.0378333, 0.0375968", \
-            "0.0387413, 0.038746, 0.0388351, 0.038923, 0.0388482" \
+            "0.040211, 0.0400247, 0.0399616, 0.0400115, 0.039464", \
+            "0.0401284, 0.0399404, 0.0398696, 0.039913, 0.0393841", \
+            "0.040059, 0.0398703, 0.0397909, 0.0398132, 0.0393306", \
+            "0.0407074, 0.0405286, 0.0404471, 0.040427, 0.0401373", \
+            "0.0418552, 0.0416717, 0.0415834, 0.0415516, 0.041432" \
           );
         }
       }

@@ -61,7 +61,7 @@ library (rhcells_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
   }
   cell (rh_dlhq_1) {
-    area : 58.0608;
+    area : 48.9888;
     cell_footprint : "rh_dlhq";
     cell_leakage_power : 287.935;
     leakage_power () {
@@ -81,7 +81,7 @@ library (rhcells_typ_1p20V_25C) {
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 258.361;
+      value : 258.36;
       when : "D&!GATE&Q";
     }
     leakage_power () {
@@ -91,9 +91,9 @@ library (rhcells_typ_1p20V_25C) {
     pin (D) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00380858;
-      rise_capacitance : 0.00380858;
-      fall_capacitance : 0.00380194;
+      capacitance : 0.00335602;
+      rise_capacitance : 0.0033492;
+      fall_capacitance : 0.00335602;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -101,18 +101,18 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.15, 0.01586, -0.1382", \
-            "0.38298, 0.24509, 0.08353", \
-            "1.26052, 1.12451, 0.957325" \
+            "0.14375, -0.02216, -0.2508", \
+            "0.38379, 0.227255, -0.012635", \
+            "1.25395, 1.11241, 0.920337" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.221875, 0.094795, -0.046025", \
-            "0.518395, 0.38944, 0.239245", \
-            "1.6876, 1.56239, 1.40282" \
+            "0.2125, 0.08189, -0.05055", \
+            "0.50196, 0.3676, 0.22766", \
+            "1.6673, 1.52732, 1.36113" \
           );
         }
       }
@@ -123,18 +123,18 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.125, 0.01267, 0.17335", \
-            "-0.35798, -0.225935, -0.06338", \
-            "-1.23084, -1.09879, -0.934363" \
+            "-0.09375, 0.08275, 0.30875", \
+            "-0.32673, -0.16898, 0.070145", \
+            "-1.18365, -1.04465, -0.851462" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.19375, -0.0702, 0.0865", \
-            "-0.49733, -0.37378, -0.22083", \
-            "-1.68165, -1.55622, -1.39765" \
+            "-0.18125, -0.05417, 0.08665", \
+            "-0.48483, -0.352125, -0.211305", \
+            "-1.66446, -1.52238, -1.35719" \
           );
         }
       }
@@ -142,13 +142,13 @@ library (rhcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00778418, 0.00742905, 0.00770608, 0.0105699, 0.0152017" \
+            "0.00879068, 0.00853669, 0.00889671, 0.0118455, 0.0165338" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0135911, 0.0131987, 0.0134994, 0.0164328, 0.0211773" \
+            "0.0112836, 0.0110049, 0.0114019, 0.0144769, 0.0192775" \
           );
         }
       }
@@ -157,16 +157,16 @@ library (rhcells_typ_1p20V_25C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0023599;
-      rise_capacitance : 0.0023599;
-      fall_capacitance : 0.00235527;
+      capacitance : 0.00204678;
+      rise_capacitance : 0.00204678;
+      fall_capacitance : 0.00180266;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.1875, 0.30046, 0.60046" \
+            "0.20625, 0.34907, 0.70907" \
           );
         }
       }
@@ -174,13 +174,13 @@ library (rhcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00918332, 0.00888752, 0.00889578, 0.00995641, 0.0117608" \
+            "0.00847039, 0.00836186, 0.00838843, 0.00942857, 0.011205" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0100669, 0.00981771, 0.00983456, 0.0109081, 0.0126999" \
+            "0.0099054, 0.00977945, 0.00982792, 0.0108808, 0.0126542" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.253828, 0.346567, 0.463292, 0.780444, 1.11074", \
-            "0.288951, 0.381691, 0.498416, 0.815576, 1.14588", \
-            "0.395284, 0.488176, 0.604881, 0.92205, 1.25237", \
-            "0.834921, 0.930441, 1.04695, 1.36392, 1.69426", \
-            "1.36732, 1.46614, 1.58263, 1.89944, 2.22977" \
+            "0.251719, 0.339545, 0.456017, 0.773502, 1.10391", \
+            "0.287444, 0.375257, 0.491721, 0.809213, 1.13962", \
+            "0.39388, 0.481373, 0.597695, 0.915226, 1.24569", \
+            "0.831374, 0.922324, 1.03827, 1.35537, 1.68587", \
+            "1.36153, 1.45771, 1.57385, 1.8905, 2.22087" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.045763, 0.12001, 0.272679, 0.729554, 1.20904", \
-            "0.0457506, 0.12, 0.272678, 0.729632, 1.20906", \
-            "0.045727, 0.120006, 0.272672, 0.729619, 1.20907", \
-            "0.0503003, 0.121997, 0.2731, 0.72965, 1.20909", \
-            "0.0541896, 0.124378, 0.273509, 0.729824, 1.20923" \
+            "0.0605472, 0.132876, 0.284401, 0.741568, 1.22105", \
+            "0.0604012, 0.132835, 0.284397, 0.741565, 1.22105", \
+            "0.0604784, 0.13257, 0.284356, 0.741551, 1.22106", \
+            "0.0675539, 0.136338, 0.285043, 0.741576, 1.22106", \
+            "0.0746781, 0.141238, 0.286216, 0.741701, 1.22114" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.385, 0.465429, 0.563329, 0.817361, 1.08051", \
-            "0.426091, 0.506408, 0.604286, 0.858321, 1.12148", \
-            "0.568516, 0.648868, 0.746722, 1.00073, 1.2639", \
-            "1.1461, 1.22646, 1.32427, 1.5782, 1.84137", \
-            "1.86911, 1.94954, 2.04736, 2.30126, 2.5644" \
+            "0.362975, 0.432336, 0.52807, 0.781747, 1.04492", \
+            "0.40414, 0.473487, 0.569209, 0.822884, 1.08606", \
+            "0.546733, 0.616129, 0.71177, 0.965425, 1.22862", \
+            "1.12438, 1.19379, 1.28931, 1.54279, 1.80599", \
+            "1.84497, 1.91433, 2.00984, 2.26318, 2.52633" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.038845, 0.10039, 0.213133, 0.548776, 0.904308", \
-            "0.0385323, 0.100133, 0.213096, 0.548756, 0.904295", \
-            "0.0388316, 0.100231, 0.213078, 0.548741, 0.904303", \
-            "0.0389006, 0.100283, 0.213094, 0.548834, 0.904368", \
-            "0.0387361, 0.100438, 0.21318, 0.54887, 0.904372" \
+            "0.0483653, 0.106576, 0.220586, 0.557622, 0.913391", \
+            "0.0479182, 0.106566, 0.220528, 0.557613, 0.913404", \
+            "0.0479036, 0.10649, 0.220503, 0.557599, 0.913399", \
+            "0.0479291, 0.106525, 0.220546, 0.557608, 0.913391", \
+            "0.0482481, 0.106665, 0.220595, 0.557616, 0.913376" \
           );
         }
       }
@@ -247,44 +247,44 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.281994, 0.373263, 0.489848, 0.806966, 1.13725", \
-            "0.316166, 0.407404, 0.523996, 0.841106, 1.17138", \
-            "0.389911, 0.481144, 0.597739, 0.914853, 1.24512", \
-            "0.536079, 0.627453, 0.74404, 1.06115, 1.39142", \
-            "0.645984, 0.73732, 0.853903, 1.17103, 1.5013" \
+            "0.306452, 0.390774, 0.506774, 0.823923, 1.15423", \
+            "0.341766, 0.426082, 0.54209, 0.85925, 1.18954", \
+            "0.424454, 0.50878, 0.624764, 0.941943, 1.27221", \
+            "0.594191, 0.678548, 0.79448, 1.11161, 1.44193", \
+            "0.722853, 0.807306, 0.92326, 1.24044, 1.57067" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0432505, 0.119061, 0.272427, 0.729549, 1.20904", \
-            "0.0431528, 0.119051, 0.272409, 0.729546, 1.20905", \
-            "0.0431936, 0.11905, 0.27241, 0.729623, 1.2091", \
-            "0.0432674, 0.119057, 0.272462, 0.729611, 1.2091", \
-            "0.0432835, 0.119163, 0.272436, 0.729625, 1.20909" \
+            "0.0571105, 0.129881, 0.283828, 0.741557, 1.22106", \
+            "0.0571284, 0.129862, 0.283825, 0.741556, 1.22106", \
+            "0.0570255, 0.129973, 0.28384, 0.741561, 1.22105", \
+            "0.0568634, 0.130024, 0.283647, 0.741409, 1.22098", \
+            "0.0570628, 0.129942, 0.283769, 0.74129, 1.22071" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.344906, 0.425402, 0.523359, 0.777366, 1.04049", \
-            "0.379046, 0.459527, 0.55748, 0.811486, 1.07461", \
-            "0.45252, 0.532989, 0.630937, 0.884939, 1.14807", \
-            "0.597173, 0.677673, 0.775625, 1.02961, 1.29274", \
-            "0.704921, 0.785316, 0.883253, 1.13724, 1.40037" \
+            "0.347217, 0.416763, 0.512547, 0.766247, 1.02942", \
+            "0.382565, 0.452089, 0.547842, 0.801506, 1.06469", \
+            "0.465747, 0.535299, 0.631033, 0.884603, 1.14777", \
+            "0.635003, 0.704513, 0.800229, 1.05374, 1.31681", \
+            "0.760317, 0.829843, 0.925524, 1.17898, 1.44207" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0388667, 0.100348, 0.213105, 0.548765, 0.904307", \
-            "0.0386619, 0.100326, 0.2131, 0.54884, 0.904313", \
-            "0.0384922, 0.100302, 0.213094, 0.548854, 0.904365", \
-            "0.0389134, 0.100349, 0.213105, 0.548837, 0.904364", \
-            "0.0388071, 0.100141, 0.213053, 0.548833, 0.904364" \
+            "0.0478719, 0.106421, 0.220464, 0.557597, 0.913412", \
+            "0.047883, 0.106411, 0.220459, 0.557594, 0.913389", \
+            "0.0478649, 0.106424, 0.220486, 0.557604, 0.913392", \
+            "0.0483085, 0.106506, 0.220662, 0.557709, 0.913455", \
+            "0.048105, 0.106452, 0.220586, 0.55777, 0.913628" \
           );
         }
       }
@@ -294,22 +294,22 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0467029, 0.0465669, 0.0466804, 0.0468088, 0.0468465", \
-            "0.0463824, 0.046247, 0.0463598, 0.0464882, 0.0465261", \
-            "0.0504716, 0.0503218, 0.0504193, 0.0505501, 0.0505946", \
-            "0.0821984, 0.0818717, 0.0818612, 0.0819512, 0.0820084", \
-            "0.124013, 0.123582, 0.12352, 0.123552, 0.123599" \
+            "0.0505222, 0.0507069, 0.0509837, 0.0512477, 0.051328", \
+            "0.0503922, 0.0505768, 0.0508526, 0.0511178, 0.0511995", \
+            "0.0545846, 0.0547502, 0.0549961, 0.0552697, 0.0553665", \
+            "0.0867575, 0.0866396, 0.086708, 0.0869, 0.0870204", \
+            "0.128855, 0.128557, 0.128539, 0.128633, 0.128725" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0672404, 0.0671616, 0.0672562, 0.0673828, 0.0674279", \
-            "0.068993, 0.0689211, 0.0690127, 0.0691381, 0.0691843", \
-            "0.0800626, 0.0800093, 0.0800907, 0.0802088, 0.0802584", \
-            "0.13037, 0.130297, 0.13036, 0.130452, 0.1305", \
-            "0.192322, 0.192229, 0.192288, 0.192363, 0.192406" \
+            "0.0661763, 0.065908, 0.0658736, 0.0659539, 0.0659935", \
+            "0.0679966, 0.0677305, 0.0676896, 0.0677691, 0.0678101", \
+            "0.0791552, 0.0788785, 0.0788113, 0.0788823, 0.0789324", \
+            "0.129648, 0.129366, 0.129255, 0.129266, 0.12932", \
+            "0.191359, 0.19108, 0.190962, 0.190932, 0.190969" \
           );
         }
       }
@@ -319,22 +319,22 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0457053, 0.0457008, 0.045831, 0.0459398, 0.0459707", \
-            "0.0453447, 0.045341, 0.0454719, 0.0455795, 0.0456082", \
-            "0.0454268, 0.045424, 0.0455537, 0.0456613, 0.0456898", \
-            "0.047077, 0.0470604, 0.0471887, 0.0472977, 0.047329", \
-            "0.0497256, 0.0497137, 0.0498387, 0.0499503, 0.049984" \
+            "0.0529542, 0.0532264, 0.0534913, 0.053631, 0.0536686", \
+            "0.0527937, 0.0530626, 0.0533307, 0.0534725, 0.0535043", \
+            "0.0528155, 0.0530751, 0.0533339, 0.0534819, 0.0535094", \
+            "0.0543808, 0.0546285, 0.0548918, 0.055059, 0.0551025", \
+            "0.0572121, 0.057448, 0.0577035, 0.0578683, 0.0579145" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0472783, 0.0472379, 0.0473531, 0.0474643, 0.047498", \
-            "0.0469312, 0.0468915, 0.0470064, 0.0471168, 0.0471501", \
-            "0.0470368, 0.046999, 0.0471136, 0.0472219, 0.0472555", \
-            "0.0487282, 0.0486884, 0.0488022, 0.0489085, 0.0489429", \
-            "0.0514335, 0.0513848, 0.0514974, 0.0516034, 0.0516389" \
+            "0.0507545, 0.0505159, 0.0504633, 0.0505023, 0.0505404", \
+            "0.0505995, 0.0503564, 0.0502941, 0.0503216, 0.050363", \
+            "0.0507592, 0.0505223, 0.0504555, 0.0504502, 0.0504873", \
+            "0.0526214, 0.0523844, 0.0523033, 0.052244, 0.0522505", \
+            "0.055294, 0.0550553, 0.0549704, 0.0549045, 0.0548994" \
           );
         }
       }

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_assembler.py          plan reading, crossing count and own rule checks
+# test_assembler.py          placement, tracks, pins and own rule checks
 # =============================================================================
 
 from pathlib import Path
@@ -7,10 +7,15 @@ from pathlib import Path
 import pytest
 
 from iterchain.kit import default_kit
-from iterchain.layout.assembler import Assembler, Layout, PlanError, assemble, read_plan
+from iterchain.layout import row
+from iterchain.layout.assembler import PlanError, assemble, read_plan
 from iterchain.layout.canvas import Canvas
-from iterchain.layout.row import row_limits
-from iterchain.layout.rules import LayoutRuleError, check_layout
+from iterchain.layout.devices import straps
+from iterchain.layout.pins import find_access, placement_offsets, run_length
+from iterchain.layout.placement import place
+from iterchain.layout.routing import Wiring, collect, requests, riser_boxes
+from iterchain.layout.rules import LayoutRuleError, check_layout, check_rail_band
+from iterchain.layout.tracks import Request, assign_tracks, channel, count_crossings, rail_band
 from iterchain.schematic import SchematicError, read_schematic
 
 CASES = Path(__file__).parent / "cases" / "assembler"
@@ -21,128 +26,152 @@ def kit():
     return default_kit()
 
 
-def assembler_for(kit, name):
+def placed(kit, name):
     plan = read_plan(CASES / f"{name}.py")
-    return Assembler(kit, plan, read_schematic(CASES / f"{name}.spice", plan.cell))
+    return place(kit, plan, read_schematic(CASES / f"{name}.spice", plan.cell))
 
 
-def device_width(name, device):
-    return read_schematic(CASES / f"{name}.spice").devices[device].w
-
-
-def boxes_in_column(layout, layer, column, pitch=480):
-    return [box for box in layout.canvas.on(layer) if box.x0 < column * pitch < box.x1]
+def gate_x(placement, device):
+    return next(item.x for item in placement.gates() if item.device.name == device)
 
 
 # -----------------------------------------------------------------------------
-# Crossing count
+# Placement at the kit's pitches
 # -----------------------------------------------------------------------------
 
-def test_plan_at_the_crossing_limit_is_drawn(kit):
-    layout = assemble(kit, CASES / "crossing_7.py")
-    assert layout.canvas.region("Metal3").count() == 7
+def test_gates_at_the_contacted_pitch_are_drawn(kit):
+    layout = assemble(kit, CASES / "pitch_contacted.py")
+    gates = sorted(box.x0 for box in layout.canvas.on("GatPoly") if box.y0 < row.N_BOTTOM)
+    assert gates[1] - gates[0] == kit.nm("Gat_a") + 2 * kit.nm("Cnt_f") + kit.nm("Cnt_a") == 510
 
 
-def test_plan_past_the_crossing_limit_is_refused(kit):
-    with pytest.raises(PlanError, match=r"crossing_8: column \d+: 8 nets cross .* Metal3 offers 7 tracks"):
-        assemble(kit, CASES / "crossing_8.py")
-
-
-def test_nets_sharing_a_track_two_columns_apart_are_drawn(kit):
-    layout = assemble(kit, CASES / "shared_track_apart.py")
-    first, second = (layout.canvas.region("Metal3", net=net).bbox() for net in ("X", "Z"))
-    assert first.center().y == second.center().y == 480
-    assert second.left - first.right >= kit.nm("Mn_b")
-
-
-def test_nets_sharing_a_track_one_column_apart_are_refused(kit):
-    with pytest.raises(PlanError, match=r"shared_track_near: column 5: X and Y share Metal3 track 1 .*Mn_b"):
-        assemble(kit, CASES / "shared_track_near.py")
-
-
-@pytest.mark.parametrize("track", [0, 8])
-def test_track_outside_the_row_is_refused(kit, track):
-    message = rf"track_{track}\.py: Metal3 track {track} is not in the row \(tracks 1 to 7\)"
+def test_gates_under_the_contacted_pitch_are_refused(kit):
+    message = r"pitch_contacted_near: x = 1.020 um: MN2 is 505 nm .* contacted pitch, Gat_a \+ 2 Cnt_f \+ Cnt_a"
     with pytest.raises(PlanError, match=message):
-        assemble(kit, CASES / f"track_{track}.py")
+        assemble(kit, CASES / "pitch_contacted_near.py")
 
 
-# -----------------------------------------------------------------------------
-# Illegal and garbled plans
-# -----------------------------------------------------------------------------
-
-def test_device_too_wide_for_the_row_names_column_and_rule(kit):
-    with pytest.raises(PlanError, match=r"wide_nmos: column 2: MN1 W 855 nm .*NW_d"):
-        assemble(kit, CASES / "wide_nmos.py")
+def test_series_gates_at_the_uncontacted_pitch_are_placed(kit):
+    placement = placed(kit, "pitch_series")
+    assert gate_x(placement, "MN2") - gate_x(placement, "MN1") == kit.nm("Gat_a") + kit.nm("Gat_b") == 310
 
 
-def test_gate_under_the_least_length_names_column_and_rule(kit):
-    with pytest.raises(PlanError, match=r"short_gate: column 2: MN1 L 125 nm is under Gat_a"):
-        assemble(kit, CASES / "short_gate.py")
-
-
-def test_gate_over_the_drawn_length_names_column_and_rule(kit):
-    with pytest.raises(PlanError, match=r"long_gate: column 2: MN1 L 135 nm is longer than the drawn gate \(Gat_a\)"):
-        assemble(kit, CASES / "long_gate.py")
-
-
-def test_device_at_the_least_width_passes_placement(kit):
-    # Only placement is run. A contact column needs Cnt_a plus twice Cnt_c of
-    # diffusion, so the drawn device fails Cnt_c in the layout check.
-    assert device_width("least_nmos", "MN1") == kit.nm("Act_a")
-    assembler_for(kit, "least_nmos").place()
-
-
-def test_device_under_the_least_width_names_column_and_rule(kit):
-    with pytest.raises(PlanError, match=r"narrow_nmos: column 2: MN1 W 145 nm is under Act_a"):
-        assemble(kit, CASES / "narrow_nmos.py")
-
-
-def test_gate_hugging_one_side_moves_to_the_contact_space(kit):
-    layout = assemble(kit, CASES / "hug_one.py")
-    gate = max(boxes_in_column(layout, "GatPoly", 2), key=lambda box: box.height)
-    contact = min(box.x0 for box in boxes_in_column(layout, "Cont", 3))
-    assert contact - gate.x1 == kit.nm("Cnt_f")
-
-
-def test_gate_hugging_both_sides_names_the_rule(kit):
-    with pytest.raises(PlanError, match=r"hug_both: column 2: MN1 cannot hug both \*VSS and \*Y \(Cnt_f\)"):
-        assemble(kit, CASES / "hug_both.py")
-
-
-def test_split_gate_pads_at_the_metal1_space_are_drawn(kit):
-    layout = assemble(kit, CASES / "split_pads.py")
-    pads = sorted(boxes_in_column(layout, "Metal1", 2), key=lambda box: box.y0)
-    low = next(box for box in pads if box.net == "A" and box.y0 > 590)
-    high = next(box for box in pads if box.net == "B" and box.y1 < 3300)
-    assert high.y0 - low.y1 == kit.nm("M1_b")
-
-
-@pytest.mark.parametrize("name, rule", [("split_pads_metal", "M1_b"), ("split_pads_poly", "Gat_b")])
-def test_split_gate_pads_a_step_closer_name_the_rule(kit, name, rule):
-    message = rf"{name}: column 2: split gate pads of MN1 and MP1 closer than {rule}"
+def test_series_gates_under_the_uncontacted_pitch_are_refused(kit):
+    message = r"pitch_series_near: x = 0.820 um: MN2 is 305 nm .* uncontacted pitch, Gat_a \+ Gat_b"
     with pytest.raises(PlanError, match=message):
+        placed(kit, "pitch_series_near")
+
+
+def test_strips_at_the_activ_space_are_drawn(kit):
+    layout = assemble(kit, CASES / "strips_apart.py")
+    boxes = sorted((box.x0, box.x1) for box in layout.canvas.on("Activ") if box.y0 == row.N_BOTTOM)
+    assert boxes[1][0] - boxes[0][1] == kit.nm("Act_b")
+
+
+def test_strips_under_the_activ_space_are_refused(kit):
+    with pytest.raises(PlanError, match=r"strips_near: x = 1.125 um: n strips 205 nm apart, under Act_b"):
+        placed(kit, "strips_near")
+
+
+def test_strip_inside_the_edge_margin_is_refused(kit):
+    with pytest.raises(PlanError, match=r"edge_near: x = 0.105 um: n strip closer to the cell edge .*\(110 nm\)"):
+        placed(kit, "edge_near")
+
+
+def test_wider_gate_keeps_its_activ_extension_past_a_shared_contact(kit):
+    placement = placed(kit, "uneven")
+    extension = kit.nm("Gat_a") // 2 + kit.nm("Act_c")
+    wide = gate_x(placement, "MN2")
+    assert any(box[0] == "n" and box[1] == wide - extension and box[4] - box[2] == 840 for box in placement.activ)
+
+
+def test_gates_need_not_sit_on_the_site_grid(kit):
+    placement = placed(kit, "pitch_contacted")
+    assert gate_x(placement, "MN1") % row.SITE_WIDTH and placement.width % row.SITE_WIDTH == 0
+
+
+def test_shared_contacts_take_the_narrower_device_in_both_orders(kit):
+    placement = placed(kit, "uneven")
+    heights = {(item.row, item.net): item.height for item in placement.contacts() if item.net in ("Y", "Z")}
+    assert heights == {("n", "Y"): 300, ("p", "Y"): 300, ("n", "Z"): 300, ("p", "Z"): 300}
+
+
+# -----------------------------------------------------------------------------
+# Devices against the row
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["row_nmos", "row_pmos"])
+def test_device_filling_its_row_is_drawn(kit, name):
+    limits = row.row_limits(kit)
+    layout = assemble(kit, CASES / f"{name}.py")
+    spans = {(box.y0, box.y1) for box in layout.canvas.on("Activ")}
+    assert (limits.n_bottom, limits.n_top_max) in spans or (limits.p_bottom_min, limits.p_top) in spans
+
+
+@pytest.mark.parametrize("name, message", [
+    ("wide_nmos", r"MN1 W 855 nm does not fit the n row \(NW_d, pSD_j\)"),
+    ("wide_pmos", r"MP1 W 1245 nm does not fit the p row \(NW_c, pSD_i\)"),
+    ("narrow_nmos", r"MN1 W 145 nm is under Act_a"),
+    ("short_gate", r"MN1 L 125 nm is under Gat_a"),
+    ("long_gate", r"MN1 L 135 nm is longer than the drawn gate \(Gat_a\)"),
+])
+def test_device_the_row_cannot_take_names_x_and_rule(kit, name, message):
+    with pytest.raises(PlanError, match=rf"{name}: x = 0.515 um: {message}"):
         assemble(kit, CASES / f"{name}.py")
 
 
-def test_pin_on_a_split_gate_column_is_refused(kit):
-    with pytest.raises(PlanError, match=r"pin_split: column 2: pin A shares its gate column"):
-        assemble(kit, CASES / "pin_split.py")
+def test_wide_device_contacts_stop_short_of_the_highest_track(kit):
+    layout = assemble(kit, CASES / "row_pmos.py")
+    chan = channel(kit)
+    bottom = min(box.y0 for box in layout.canvas.on("Cont") if 2000 < box.y0 < row.ROW_HEIGHT - 500)
+    assert bottom >= chan.metal1[-1] + chan.landing_half + kit.nm("M1_b")
 
+
+def test_wide_gate_pad_is_kept_off_a_track_beside_its_activ(kit):
+    # MN1 reaches 1.44 um, so its pad contact cannot sit on the lowest track
+    plan = read_plan(CASES / "row_nmos.py")
+    placement = placed(kit, "row_nmos")
+    chan, limits = channel(kit), row.row_limits(kit)
+    nets = collect(kit, limits, chan, placement, straps(kit, limits, chan, placement))
+    request = next(item for item in requests(kit, chan, nets, plan.pins, run_length(kit)) if item.net == "A")
+    wiring = Wiring(kit, chan, nets)
+    assert not wiring.place(request, "Metal1", 1)
+    assert wiring.place(request, "Metal1", 3)
+
+
+def test_device_at_the_least_width_passes_placement(kit):
+    # A contact needs Cnt_a plus twice Cnt_c of diffusion, so only placement runs
+    assert read_schematic(CASES / "least_nmos.spice").devices["MN1"].w == kit.nm("Act_a")
+    placed(kit, "least_nmos")
+
+
+# -----------------------------------------------------------------------------
+# Plan and schematic faults
+# -----------------------------------------------------------------------------
 
 def test_device_left_out_of_the_plan_is_named(kit):
     with pytest.raises(PlanError, match=r"unplaced\.py: devices not placed: MP2$"):
         assemble(kit, CASES / "unplaced.py")
 
 
-def test_stacks_in_adjacent_columns_name_the_rule(kit):
-    with pytest.raises(PlanError, match=r"close_stacks: column \d+: .*Act_b"):
-        assemble(kit, CASES / "close_stacks.py")
-
-
 def test_garbled_plan_names_the_file(kit):
-    with pytest.raises(PlanError, match=r"garbled\.py: N_ROW"):
+    with pytest.raises(PlanError, match=r"garbled\.py: N_ROW must be a list of \(x, strip\) pairs"):
         assemble(kit, CASES / "garbled.py")
+
+
+def test_storage_node_missing_from_the_schematic_names_the_file(kit):
+    with pytest.raises(PlanError, match=r"pairs_missing\.py: storage node W is not a net of pairs_missing"):
+        assemble(kit, CASES / "pairs_missing.py")
+
+
+def test_garbled_storage_names_the_file(kit):
+    with pytest.raises(PlanError, match=r"pairs_garbled\.py: STORAGE must be a list of node-name groups"):
+        assemble(kit, CASES / "pairs_garbled.py")
+
+
+def test_garbled_schematic_names_the_line(kit):
+    with pytest.raises(SchematicError, match=r"garbled_schematic\.spice:6: cannot read"):
+        assemble(kit, CASES / "garbled_schematic.py")
 
 
 def test_missing_schematic_names_the_file(kit):
@@ -153,6 +182,135 @@ def test_missing_schematic_names_the_file(kit):
 def test_missing_plan_names_the_file(kit, tmp_path):
     with pytest.raises(PlanError, match="cell plan not found"):
         assemble(kit, tmp_path / "absent.py")
+
+
+def test_pin_that_is_not_a_port_is_refused(kit):
+    with pytest.raises(PlanError, match=r"pin_not_port\.py: pin X is not a port of pin_not_port"):
+        assemble(kit, CASES / "pin_not_port.py")
+
+
+def test_pin_run_over_its_own_riser_is_refused(kit):
+    with pytest.raises(PlanError, match=r"pin_blocked: x = [0-9.]+ um: pin Y cannot have Metal1 track 2"):
+        assemble(kit, CASES / "pin_blocked.py")
+
+
+# -----------------------------------------------------------------------------
+# Track assignment and crossing count
+# -----------------------------------------------------------------------------
+
+def spans(count, low=0, high=5000):
+    return [Request(f"N{index}", low, high) for index in range(1, count + 1)]
+
+
+def assigned(kit, items):
+    chan = channel(kit)
+    return assign_tracks("spans", items, len(chan.metal1), len(chan.metal3), kit.nm("M1_b"), kit.nm("Mn_b"))
+
+
+def test_channel_holds_three_metal1_and_eight_metal3_tracks(kit):
+    chan = channel(kit)
+    assert len(chan.metal1) == 3 and len(chan.metal3) == 8
+
+
+def test_nets_filling_the_metal1_tracks_take_no_metal3(kit):
+    tracks = assigned(kit, spans(3))
+    assert sorted(tracks.values()) == [("Metal1", 1), ("Metal1", 2), ("Metal1", 3)]
+
+
+def test_one_net_more_overflows_to_metal3(kit):
+    layers = [layer for layer, _ in assigned(kit, spans(4)).values()]
+    assert layers.count("Metal1") == 3 and layers.count("Metal3") == 1
+
+
+def test_one_net_past_both_layers_is_refused_naming_x_and_layer(kit):
+    wanted = {item.net: (item.low, item.high) for item in spans(11, 1000)}
+    count_crossings("spans", wanted, 3, 8)
+    wanted["N12"] = (1000, 5000)
+    message = r"spans: x = 1.000 um: 12 nets need a track \(N1 .*\), 3 on Metal1 and 8 on Metal3 .*\(Metal3 full\)"
+    with pytest.raises(PlanError, match=message):
+        count_crossings("spans", wanted, 3, 8)
+
+
+def test_nets_whose_spans_touch_never_share_a_track(kit):
+    tracks = assigned(kit, [Request("A", 0, 1000), Request("B", 1000 + kit.nm("M1_b") - kit.grid, 2000)])
+    assert tracks["A"] != tracks["B"]
+
+
+def test_nets_a_track_space_apart_may_share_a_track(kit):
+    tracks = assigned(kit, [Request("A", 0, 1000), Request("B", 1000 + kit.nm("M1_b"), 2000)])
+    assert tracks["A"] == tracks["B"]
+
+
+# -----------------------------------------------------------------------------
+# Rail bands
+# -----------------------------------------------------------------------------
+
+def test_metal3_tracks_fill_the_space_between_the_rail_bands(kit):
+    floor, ceiling = rail_band(kit)
+    tracks = channel(kit).metal3
+    assert (floor, ceiling) == (355, 3425)
+    assert tracks[0] - kit.nm("Mn_a") // 2 == floor and tracks[-1] + kit.nm("Mn_a") // 2 == ceiling
+
+
+def band_canvas(kit, layer, bottom):
+    canvas = Canvas(kit)
+    canvas.add(layer, 0, bottom, 200, bottom + 800, "A")
+    return canvas
+
+
+@pytest.mark.parametrize("layer", ["Metal2", "Metal3"])
+def test_metal_at_the_band_edge_passes(kit, layer):
+    check_rail_band(kit, band_canvas(kit, layer, rail_band(kit)[0]), "band", 480)
+
+
+@pytest.mark.parametrize("layer", ["Metal2", "Metal3"])
+def test_metal_a_step_inside_the_band_is_refused(kit, layer):
+    with pytest.raises(LayoutRuleError, match=rf"band: .*{layer} within 0.355 um of a rail centre \(rail band"):
+        check_rail_band(kit, band_canvas(kit, layer, rail_band(kit)[0] - kit.grid), "band", 480)
+
+
+def test_riser_to_the_lowest_track_stops_at_the_band_edge(kit):
+    floor, _ = rail_band(kit)
+    lowest = channel(kit).metal3[0]
+    assert min(box[1] for box in riser_boxes(kit, 1000, [lowest, lowest + 2000])) == floor
+    boxes = riser_boxes(kit, 1000, [lowest, lowest + 400])
+    assert min(box[1] for box in boxes) == floor
+    landing = [box for box in boxes if box[2] - box[0] > kit.nm("Mn_a")]
+    assert landing and landing[0][2] - landing[0][0] == kit.nm("Vn_a") + 2 * kit.nm("Vn_c1")
+
+
+# -----------------------------------------------------------------------------
+# Storage nodes
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["pairs_abc", "pairs_cba"])
+def test_node_pairs_are_printed_least_first(kit, capsys, name):
+    layout = assemble(kit, CASES / f"{name}.py")
+    printed = capsys.readouterr().out
+    first, second, distance = layout.pairs[0]
+    assert {first, second} == {"X", "Y"}
+    assert distance < layout.pairs[1][2] < layout.pairs[2][2]
+    assert f"least {first}-{second} {distance:.3f} um" in printed
+
+
+# -----------------------------------------------------------------------------
+# Pin access on the block's Metal2 tracks
+# -----------------------------------------------------------------------------
+
+def test_every_placement_finds_a_track_on_each_pin(kit):
+    layout = assemble(kit, CASES / "inverter.py")
+    assert len(placement_offsets()) == 7
+    for net in ("A", "Y"):
+        for offset in placement_offsets():
+            x, _ = find_access(kit, layout, net, offset)
+            assert (x + offset) % 420 == 0
+
+
+def test_metal2_over_the_run_takes_the_access_away(kit):
+    layout = assemble(kit, CASES / "inverter.py")
+    x0, y0, x1, y1 = max(layout.pins["A"], key=lambda box: box[2] - box[0])
+    layout.canvas.add("Metal2", x0, y0 - 200, x1, y1 + 200, "B")
+    assert find_access(kit, layout, "A", 0) is None
 
 
 # -----------------------------------------------------------------------------
@@ -175,13 +333,6 @@ def test_metal1_space_under_the_rule_names_it(kit):
         check_layout(kit, two_wires(kit, kit.nm("M1_b") - kit.grid), "space", 480)
 
 
-def test_metal1_width_under_the_rule_names_it(kit):
-    canvas = Canvas(kit)
-    canvas.add("Metal1", 960, 0, 960 + kit.nm("M1_a") - kit.grid, 1000, "A")
-    with pytest.raises(LayoutRuleError, match=r"width: column 2: Metal1 narrower than M1_a"):
-        check_layout(kit, canvas, "width", 480)
-
-
 def test_touching_nets_are_a_short(kit):
     with pytest.raises(LayoutRuleError, match="Metal1 joins A and B"):
         check_layout(kit, two_wires(kit, 0), "short", 480)
@@ -190,84 +341,3 @@ def test_touching_nets_are_a_short(kit):
 def test_off_grid_corner_is_refused(kit):
     with pytest.raises(ValueError, match="off the 5 nm grid"):
         Canvas(kit).add("Metal1", 0, 0, 162, 1000, "A")
-
-
-# -----------------------------------------------------------------------------
-# Row limits and uneven stacks
-# -----------------------------------------------------------------------------
-
-def test_device_filling_the_n_row_is_drawn(kit):
-    limits = row_limits(kit)
-    assert device_width("row_nmos", "MN1") == limits.n_top_max - limits.n_bottom
-    layout = assemble(kit, CASES / "row_nmos.py")
-    spans = [(box.y0, box.y1) for box in boxes_in_column(layout, "Activ", 2)]
-    assert (limits.n_bottom, limits.n_top_max) in spans
-
-
-def test_device_filling_the_p_row_is_drawn(kit):
-    limits = row_limits(kit)
-    assert device_width("row_pmos", "MP1") == limits.p_top - limits.p_bottom_min
-    layout = assemble(kit, CASES / "row_pmos.py")
-    spans = [(box.y0, box.y1) for box in boxes_in_column(layout, "Activ", 2)]
-    assert (limits.p_bottom_min, limits.p_top) in spans
-
-
-def test_device_a_step_too_wide_for_the_p_row_names_column_and_rule(kit):
-    limits = row_limits(kit)
-    assert device_width("wide_pmos", "MP1") == limits.p_top - limits.p_bottom_min + kit.grid
-    message = r"wide_pmos: column 2: MP1 W 1245 nm does not fit the p row \(NW_c, pSD_i\)"
-    with pytest.raises(PlanError, match=message):
-        assemble(kit, CASES / "wide_pmos.py")
-
-
-def test_shared_contacts_take_the_narrower_device_in_both_orders(kit):
-    layout = assemble(kit, CASES / "uneven.py")
-    narrow_top = 590 + 300 - kit.nm("Cnt_c")
-    for column in (3, 9):
-        tops = [box.y1 for box in layout.canvas.on("Cont")
-                if box.x0 < column * 480 < box.x1 and 590 < box.y0 < 1500]
-        assert tops and max(tops) <= narrow_top
-
-
-def test_garbled_schematic_names_the_line(kit):
-    with pytest.raises(SchematicError, match=r"garbled_schematic\.spice:5: cannot read parameter"):
-        assemble(kit, CASES / "garbled_schematic.py")
-
-
-def test_pin_under_every_track_is_refused(kit):
-    with pytest.raises(PlanError, match=r"pin_blocked: column 20: pin A7 has no Via1 to Via3 access point"):
-        assemble(kit, CASES / "pin_blocked.py")
-
-
-# -----------------------------------------------------------------------------
-# Pin access
-# -----------------------------------------------------------------------------
-
-PIN_LOW, PIN_HIGH = 590, 3300
-
-
-def access_beside(kit, blocker_bottom, blocker_top):
-    assembler = assembler_for(kit, "pin_access")
-    layout = Layout("pin_access", assembler.width, assembler.canvas)
-    x, half = 3 * assembler.pitch, assembler.strap_width() // 2
-    layout.pins["Y"] = [(x - half, PIN_LOW, x + half, PIN_HIGH)]
-    wire = kit.nm("Mn_a") // 2
-    assembler.canvas.add("Metal2", x - wire, blocker_bottom, x + wire, blocker_top, "B")
-    assembler.find_access(layout)
-    return layout.access["Y"]
-
-
-def access_clearance(kit):
-    return kit.nm("Mn_b") + kit.nm("V1_a") // 2 + kit.nm("V1_c1")
-
-
-def test_metal2_above_the_pin_middle_moves_access_below_it(kit):
-    middle = (PIN_LOW + PIN_HIGH) // 2
-    bottom, top = middle - 100, middle + 300
-    assert access_beside(kit, bottom, top) == (1440, bottom - access_clearance(kit))
-
-
-def test_metal2_below_the_pin_middle_moves_access_above_it(kit):
-    middle = (PIN_LOW + PIN_HIGH) // 2
-    bottom, top = middle - 300, middle + 100
-    assert access_beside(kit, bottom, top) == (1440, top + access_clearance(kit))

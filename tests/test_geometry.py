@@ -2,7 +2,6 @@
 # test_geometry.py          node spacing bench against hand figures and traps
 # =============================================================================
 
-import importlib.util
 import json
 import shutil
 from pathlib import Path
@@ -12,7 +11,10 @@ import pytest
 
 from iterchain import geometry
 from iterchain.geometry import GeometryError, measure, pair_spacings
-from iterchain.kit import pdk_root
+from iterchain.kit import default_kit, pdk_root
+from iterchain.layout.placement import place
+from iterchain.layout.plan import read_plan
+from iterchain.schematic import read_schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "geometry"
@@ -25,9 +27,7 @@ PLAN = ROOT / "cells" / CELL / f"{CELL}.py"
 # Plan figures
 # -----------------------------------------------------------------------------
 
-PITCH   = 0.48
-N_WIDTH = 0.38
-P_WIDTH = 0.34
+NODES   = ("LA", "LB", "LC", "LD")
 MATCH   = 0.005
 
 # -----------------------------------------------------------------------------
@@ -69,23 +69,32 @@ def built_cell():
     return GDS
 
 
-def plan_columns(row):
-    spec = importlib.util.spec_from_file_location("plan", PLAN)
-    plan = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(plan)
-    columns = {}
-    for first, text in getattr(plan, row):
-        for offset, token in enumerate(text.split()):
-            if token.startswith("*"):
-                columns[token[1:]] = first + offset
-    return columns
+def node_drains():
+    kit = default_kit()
+    plan = read_plan(PLAN)
+    placement = place(kit, plan, read_schematic(SCHEMATIC, CELL))
+    end = kit.nm("Cnt_a") // 2 + kit.nm("Cnt_c")
+    half = kit.nm("Gat_a") // 2
+    drains = {}
+    elements = placement.elements
+    for index, item in enumerate(elements):
+        if item.kind != "contact" or item.net not in NODES:
+            continue
+        left = elements[index - 1] if index and elements[index - 1].kind == "gate" else None
+        right = elements[index + 1] if index + 1 < len(elements) and elements[index + 1].kind == "gate" else None
+        low = left.x + half if left else item.x - end
+        high = right.x - half if right else item.x + end
+        drains[(item.row, item.net)] = (low / 1000, high / 1000)
+    return drains
 
 
 def hand_spacing(first, second):
-    n_columns, p_columns = plan_columns("N_ROW"), plan_columns("P_ROW")
-    n_gap = abs(n_columns[second] - n_columns[first]) * PITCH - N_WIDTH
-    p_gap = abs(p_columns[second] - p_columns[first]) * PITCH - P_WIDTH
-    return min(n_gap, p_gap)
+    drains = node_drains()
+    gaps = []
+    for row in "np":
+        (low_a, high_a), (low_b, high_b) = drains[(row, first)], drains[(row, second)]
+        gaps.append(max(low_b - high_a, low_a - high_b))
+    return min(gaps)
 
 
 # -----------------------------------------------------------------------------
@@ -141,10 +150,11 @@ def latch(tmp_path_factory):
     return result
 
 
-def test_la_lb_spacing_matches_hand_figure(latch):
-    hand = (plan_columns("N_ROW")["LB"] - plan_columns("N_ROW")["LA"]) * PITCH - N_WIDTH
+def test_least_pair_matches_hand_figure(latch):
+    hand = min(hand_spacing(first, second) for first, second in
+               [("LA", "LB"), ("LA", "LC"), ("LA", "LD"), ("LB", "LC"), ("LB", "LD"), ("LC", "LD")])
     assert hand == pytest.approx(2.50, abs=1e-9)
-    assert latch["by_pair"][frozenset(("LA", "LB"))] == pytest.approx(hand, abs=MATCH)
+    assert latch["node_spacing_um"] == pytest.approx(hand, abs=MATCH)
 
 
 @pytest.mark.parametrize("first, second", [("LA", "LB"), ("LA", "LC"), ("LA", "LD"),

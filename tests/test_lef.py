@@ -10,7 +10,7 @@ import pytest
 from iterchain.__main__ import main
 from iterchain.kit import default_kit
 from iterchain.layout.assembler import assemble
-from iterchain.lef import LefError, write_lef
+from iterchain.lef import LefError, antenna_areas, write_lef
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -21,15 +21,14 @@ def pin_block(text, pin):
     return text.split(f"  PIN {pin}\n")[1].split(f"  END {pin}")[0]
 
 
-def test_lef_of_the_crossing_cell():
-    layout = assemble(default_kit(), CASES / "assembler" / "crossing_7.py")
+def test_lef_of_the_inverter():
+    layout = assemble(default_kit(), CASES / "assembler" / "inverter.py")
     text = write_lef(layout)
-    assert "SIZE 25.440 BY 3.780 ;" in text
+    assert "SIZE 1.920 BY 3.780 ;" in text
     assert "SITE CoreSite ;" in text
     assert "USE POWER ;" in text and "USE GROUND ;" in text
     obstruction = text.split("  OBS\n")[1]
-    assert "LAYER Metal2 ;" in obstruction and "LAYER Metal3 ;" in obstruction
-    assert obstruction.count("RECT") >= 7 + 14
+    assert "LAYER Metal2 ;" in obstruction
 
 
 def test_lef_names_its_generator():
@@ -80,3 +79,24 @@ def test_build_reports_pin_without_direction(tmp_path, capsys):
     assert main(["build", "--root", str(tmp_path), "--out", str(tmp_path / "build")]) == 1
     assert "iterchain: swapped: pin D has no direction" in capsys.readouterr().err
     assert not (tmp_path / "build" / "lef" / "swapped.lef").exists()
+
+
+# -----------------------------------------------------------------------------
+# Antenna areas
+# -----------------------------------------------------------------------------
+
+def test_input_gate_area_is_w_times_l_of_its_gates():
+    layout = assemble(default_kit(), ROOT / "cells" / "rh_dlhq_1" / "rh_dlhq_1.py")
+    block = pin_block(write_lef(layout), "D")
+    # MN3 and MP3, 0.64 um and 1.12 um wide, 0.13 um long
+    assert "ANTENNAGATEAREA 0.2288 LAYER Metal1 ;" in block
+    assert "ANTENNADIFFAREA" not in block
+
+
+def test_output_carries_its_drain_area():
+    layout = assemble(default_kit(), SWAPPED)
+    gate_area, drain_area = antenna_areas(layout, "D")
+    block = pin_block(write_lef(layout), "D")
+    assert gate_area == 0 and drain_area > 0
+    assert f"ANTENNADIFFAREA {drain_area:.4f} LAYER Metal1 ;" in block
+    assert "ANTENNAGATEAREA" not in block

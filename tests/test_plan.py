@@ -9,6 +9,8 @@ import pytest
 
 from iterchain.kit import default_kit
 from iterchain.layout.assembler import assemble
+from iterchain.layout.pins import find_access, placement_offsets
+from iterchain.layout.routing import BLOCK_PITCH
 from iterchain.schematic import read_schematic
 
 ROOT = Path(__file__).parent.parent
@@ -43,10 +45,19 @@ def test_devices_are_linear_and_tid_wide(plan):
 
 
 @pytest.mark.parametrize("plan", PLANS, ids=lambda path: path.stem)
-def test_plan_draws_with_pin_access(plan):
-    layout = assemble(default_kit(), plan)
+def test_every_pin_meets_a_block_track_in_all_seven_placements(plan):
+    kit = default_kit()
+    layout = assemble(kit, plan)
     schematic = read_schematic(plan.with_suffix(".spice"), plan.stem)
     signals = [port for port in schematic.ports if port not in ("VDD", "VSS")]
     assert sorted(layout.access) == sorted(signals)
-    for x, _ in layout.access.values():
-        assert x % 480 == 0
+    for net in signals:
+        for offset in placement_offsets():
+            x, _ = find_access(kit, layout, net, offset)
+            assert (x + offset) % BLOCK_PITCH == 0, (net, offset)
+
+
+@pytest.mark.parametrize("plan", PLANS, ids=lambda path: path.stem)
+def test_storage_nodes_are_printed_as_drawn(plan, capsys):
+    layout = assemble(default_kit(), plan)
+    assert layout.pairs and f"{plan.stem}: node pairs" in capsys.readouterr().out

@@ -28,9 +28,10 @@ def test_contact_column_fills_the_diffusion(kit, extra, count):
     assert first - 590 >= kit.nm("Cnt_c") and 590 + height - last >= kit.nm("Cnt_c")
 
 
-def test_gate_pad_reaches_a_moved_gate(kit):
+def test_gate_pad_encloses_its_contact_by_cnt_d(kit):
     canvas = Canvas(kit)
-    gate_pad(canvas, 960, 1500, 960 + 225, "G")
+    gate_pad(canvas, 960, 1500, "G")
     poly = canvas.region("GatPoly").bbox()
-    assert poly.right == 960 + 225 + kit.nm("Gat_a") // 2
-    assert poly.left == 960 - 150
+    contact = canvas.region("Cont").bbox()
+    assert contact.left - poly.left == contact.bottom - poly.bottom == kit.nm("Cnt_d")
+    assert poly.center().x == 960 and poly.center().y == 1500

@@ -68,3 +68,48 @@ def test_model_of_a_cell_missing_from_liberty_fails(library):
     empty = type(library)("library", "empty")
     with pytest.raises(LibertyError, match="0 groups cell"):
         latch_model(cell, empty, TYPICAL)
+
+
+# -----------------------------------------------------------------------------
+# Layout pictures
+# -----------------------------------------------------------------------------
+
+def test_picture_of_a_missing_layout_fails(tmp_path):
+    from iterchain.picture import PictureError, picture
+    with pytest.raises(PictureError, match="absent.gds: layout not found"):
+        picture(tmp_path / "absent.gds", tmp_path / "absent.png", 10)
+
+
+def test_picture_has_the_size_of_the_cell(tmp_path):
+    import gdstk
+    from iterchain.picture import PIXELS_PER_UM, picture
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("box")
+    cell.add(gdstk.rectangle((0, 0), (4.8, 3.78), layer=8, datatype=0))
+    library.write_gds(tmp_path / "box.gds")
+    picture(tmp_path / "box.gds", tmp_path / "box.png", 4.8)
+
+    header = (tmp_path / "box.png").read_bytes()[:24]
+    width = int.from_bytes(header[16:20], "big")
+    height = int.from_bytes(header[20:24], "big")
+    assert (width, height) == (int(PIXELS_PER_UM * 5.8), int(PIXELS_PER_UM * 4.78))
+
+
+# -----------------------------------------------------------------------------
+# Cells without Liberty
+# -----------------------------------------------------------------------------
+
+def test_flip_flop_is_not_characterised_as_a_latch(tmp_path):
+    from iterchain.characterise import CharacteriseError
+    from iterchain.characterise.__main__ import characterise
+    with pytest.raises(CharacteriseError, match="rh_dfrbpq_1: only latches are characterised so far"):
+        characterise(ROOT, ["rh_dfrbpq_1"], [], tmp_path, tmp_path, tmp_path, tmp_path, 1)
+
+
+def test_flip_flop_model_has_reset_and_no_specify(tmp_path, library):
+    from iterchain.verilog import write_models
+    write_models(["rh_dfrbpq_1"], TYPICAL, tmp_path)
+    text = (tmp_path / "rh_dfrbpq_1.v").read_text()
+    assert "always @(posedge CLK or negedge RESET_B)" in text
+    assert "specify" not in text.split("no specify block")[1]

@@ -2,44 +2,44 @@
 # rh_dlhq_1.py          cell plan of the DICE latch
 # =============================================================================
 
-# The storage nodes sit 6 columns apart, with the data inverters and the
-# output inverter between them. A starred net pulls its two gates in to the
-# contact, so each node diffusion is 0.38 um wide and the next node's is
-# 2.5 um away.
-
-SITES = 32
+# Storage nodes in the order LA LC LB LD, with the buffers between them. Each
+# strip is (x of its first contact in um, net device net ...). A device may
+# carry its gate position as DEVICE@x.
 
 # -----------------------------------------------------------------------------
-# Rows: (first column, net device net ...)
+# Rows
 # -----------------------------------------------------------------------------
 
 N_ROW = [
-    (1,  "CLK_N MN1 VSS MN2 CLK_P"),
-    (7,  "D_P MXA *LA MNA VSS MN3 D_N MXB *LB MNB VSS MN4 D_P MXC *LC MNC VSS MN5 Q"),
-    (27, "D_N MXD *LD MND VSS"),
+    (0.26,  "VSS MNA LA MXA D_P MN4@1.58 VSS"),
+    (3.14,  "D_P MXC LC MNC VSS"),
+    (4.67,  "VSS MN5 Q"),
+    (6.02,  "D_N MXB LB MNB VSS"),
+    (7.55,  "VSS MN2 CLK_P"),
+    (8.90,  "VSS MND LD MXD D_N MN3 VSS"),
+    (11.45, "CLK_N MN1 VSS"),
 ]
 
 P_ROW = [
-    (1,  "CLK_N MP1 VDD MP2 CLK_P"),
-    (9,  "*LA MPA VDD MP3 D_N"),
-    (15, "*LB MPB VDD MP4 D_P"),
-    (21, "*LC MPC VDD MP5 Q"),
-    (29, "*LD MPD VDD"),
+    (0.26,  "VDD MPA LA"),
+    (1.30,  "D_P MP4@1.58 VDD"),
+    (3.65,  "LC MPC VDD"),
+    (4.67,  "VDD MP5 Q"),
+    (6.53,  "LB MPB VDD"),
+    (7.55,  "VDD MP2 CLK_P"),
+    (9.41,  "LD MPD VDD"),
+    (10.43, "D_N MP3 VDD"),
+    (11.45, "CLK_N MP1 VDD"),
 ]
 
 # -----------------------------------------------------------------------------
-# Metal3 tracks, y = 0.48 um times the number
+# Pins: (start of the Metal1 run in um, Metal1 track)
 # -----------------------------------------------------------------------------
 
-ROUTES = {
-    "CLK_P": 1,
-    "CLK_N": 2,
-    "D_P":   2,
-    "D_N":   3,
-    "LA":    4,
-    "LB":    5,
-    "LC":    6,
-    "LD":    7,
+PINS = {
+    "D":    (11.76, 1),
+    "GATE": (11.76, 2),
+    "Q":    (11.76, 3),
 }
 
-PINS = ["D", "GATE", "Q"]
+STORAGE = [("LA", "LB", "LC", "LD")]

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from iterchain.characterise import CharacteriseError, latch, ngspice
-from iterchain.characterise.cells import cell_function
+from iterchain.characterise.cells import Latch, cell_function
 from iterchain.characterise.grid import SLEWS, read_corners
 from iterchain.characterise.latch import worst
 from iterchain.characterise.liberty import write_library
@@ -101,6 +101,8 @@ def characterise(root, cells, corners, extracted, lef, out, runs, workers):
     plans = []
     for name in cells:
         cell = cell_function(name)
+        if not isinstance(cell, Latch):
+            raise CharacteriseError(f"{name}: only latches are characterised so far")
         netlist = read_netlist(extracted / f"{name}.spice", name, cell.pins)
         area = cell_area(lef / f"{name}.lef")
         for corner in corners:

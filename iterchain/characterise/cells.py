@@ -40,9 +40,29 @@ class Latch:
         return "&".join(name if level else f"!{name}" for name, level in terms)
 
 
+@dataclass(frozen=True)
+class Flop:
+    """Rising-edge flip-flop with an active-low asynchronous reset."""
+
+    name: str
+    clock: str
+    data: str
+    reset: str
+    output: str
+
+    @property
+    def inputs(self):
+        return (self.clock, self.data, self.reset)
+
+    @property
+    def pins(self):
+        return (self.clock, self.data, self.reset, self.output)
+
+
 CELLS = {
     "rh_dlhq_1": Latch("rh_dlhq_1", data="D", enable="GATE", output="Q",
                        nodes=("la", "lb", "lc", "ld"), footprint="rh_dlhq"),
+    "rh_dfrbpq_1": Flop("rh_dfrbpq_1", clock="CLK", data="D", reset="RESET_B", output="Q"),
 }
 
 

@@ -4,6 +4,9 @@
 
 import klayout.db as db
 
+from iterchain.layout import row
+from iterchain.layout.tracks import rail_band
+
 WIDTH_SPACE = (
     ("Activ",   "Act_a", "Act_b"),
     ("GatPoly", "Gat_a", "Gat_b"),
@@ -28,6 +31,8 @@ ENCLOSURES = (
 )
 
 SHORTED = ("Metal1", "Metal2", "Metal3")
+
+BANDED = ("Metal2", "Metal3")
 
 
 class LayoutRuleError(Exception):
@@ -93,5 +98,21 @@ def check_layout(kit, canvas, cell, pitch):
                 for polygon in touching.each():
                     report("short", polygon.bbox(), f"{layer} joins {first} and {second}")
 
+    if errors:
+        raise LayoutRuleError("\n".join(errors[:20]))
+
+
+def check_rail_band(kit, canvas, cell, pitch):
+    floor, ceiling = rail_band(kit)
+    band = db.Region()
+    band.insert(db.Box(-row.ROW_HEIGHT, -row.ROW_HEIGHT, 100 * row.ROW_HEIGHT, floor))
+    band.insert(db.Box(-row.ROW_HEIGHT, ceiling, 100 * row.ROW_HEIGHT, 2 * row.ROW_HEIGHT))
+    errors = []
+    for layer in BANDED:
+        for polygon in (canvas.region(layer) & band).each():
+            box = polygon.bbox()
+            column = round((box.left + box.right) / 2 / pitch)
+            errors.append(f"{cell}: column {column}: {layer} within {floor / 1000:.3f} um of a rail centre "
+                          f"(rail band, at x = {box.left / 1000:.3f} um, y = {box.bottom / 1000:.3f} um)")
     if errors:
         raise LayoutRuleError("\n".join(errors[:20]))

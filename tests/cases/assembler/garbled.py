@@ -1,9 +1,7 @@
 # =============================================================================
-# garbled.py          N_ROW is not a list of pairs
+# garbled.py          N_ROW is not a list of strips
 # =============================================================================
 
-SITES = 5
 N_ROW = "VSS MN1 Y"
-P_ROW = [(1, "VDD MP1 Y")]
-ROUTES = {}
-PINS = []
+P_ROW = [(0.26, "VDD MP1 Y")]
+PINS = {}

@@ -1,9 +1,7 @@
 # =============================================================================
-# garbled_schematic.py          plan whose schematic is garbled
+# garbled_schematic.py          plan of a schematic with a bad size
 # =============================================================================
 
-SITES = 5
-N_ROW = [(1, "VSS MN1 Y")]
-P_ROW = [(1, "VDD MP1 Y")]
-ROUTES = {}
-PINS = ["A", "Y"]
+N_ROW = [(0.26, "VSS MN1 Y")]
+P_ROW = [(0.26, "VDD MP1 Y")]
+PINS = {"A": (1.08, 1), "Y": (1.08, 2)}

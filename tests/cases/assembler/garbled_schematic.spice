@@ -1,7 +1,8 @@
 * =============================================================================
-* garbled_schematic.spice          device parameter without a value
+* garbled_schematic.spice          W that is not a number
 * =============================================================================
 .SUBCKT garbled_schematic A Y VDD VSS
-MN1 Y A VSS VSS sg13_lv_nmos w=420.00n l
-MP1 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=three l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=420.00n l=130.00n
 .ENDS

@@ -1,8 +1,8 @@
 * =============================================================================
-* least_nmos.spice          inverter whose nMOS is exactly Act_a wide
+* least_nmos.spice          nMOS at Act_a
 * =============================================================================
 .SUBCKT least_nmos A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN1 Y A VSS VSS sg13_lv_nmos w=150.00n l=130.00n
-MP1 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=420.00n l=130.00n
 .ENDS

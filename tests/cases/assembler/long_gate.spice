@@ -1,8 +1,8 @@
 * =============================================================================
-* long_gate.spice          inverter with a 135 nm nMOS gate
+* long_gate.spice          gate longer than Gat_a
 * =============================================================================
 .SUBCKT long_gate A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN1 Y A VSS VSS sg13_lv_nmos w=420.00n l=135.00n
-MP1 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+MN1 Y A VSS VSS sg13_lv_nmos w=300.00n l=135.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=420.00n l=130.00n
 .ENDS

@@ -1,9 +1,7 @@
 # =============================================================================
-# narrow_nmos.py          MN1 one grid step narrower than Act_a
+# narrow_nmos.py          nMOS under Act_a
 # =============================================================================
 
-SITES = 5
-N_ROW = [(1, "VSS MN1 Y")]
-P_ROW = [(1, "VDD MP1 Y")]
-ROUTES = {}
-PINS = ["A", "Y"]
+N_ROW = [(0.26, "VSS MN1 Y")]
+P_ROW = [(0.26, "VDD MP1 Y")]
+PINS = {"A": (1.08, 1), "Y": (1.08, 2)}

@@ -1,8 +1,8 @@
 * =============================================================================
-* narrow_nmos.spice          inverter whose nMOS is under Act_a
+* narrow_nmos.spice          nMOS under Act_a
 * =============================================================================
 .SUBCKT narrow_nmos A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN1 Y A VSS VSS sg13_lv_nmos w=145.00n l=130.00n
-MP1 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=420.00n l=130.00n
 .ENDS

@@ -1,34 +1,8 @@
 * =============================================================================
-* pin_blocked.spice          pin A7 under all seven tracks, by make_crossing.py
+* pin_blocked.spice          one inverter
 * =============================================================================
-.SUBCKT pin_blocked A1 A2 A3 A4 A5 A6 A7 VDD VSS
-*.PININFO A1:I A2:I A3:I A4:I A5:I A6:I A7:I VDD:B VSS:B
-MNL1 N1 A1 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPL1 N1 A1 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNR1 Y1 N1 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPR1 Y1 N1 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNL2 N2 A2 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPL2 N2 A2 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNR2 Y2 N2 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPR2 Y2 N2 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNL3 N3 A3 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPL3 N3 A3 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNR3 Y3 N3 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPR3 Y3 N3 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNL4 N4 A4 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPL4 N4 A4 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNR4 Y4 N4 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPR4 Y4 N4 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNL5 N5 A5 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPL5 N5 A5 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNR5 Y5 N5 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPR5 Y5 N5 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNL6 N6 A6 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPL6 N6 A6 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNR6 Y6 N6 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPR6 Y6 N6 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNL7 N7 A7 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPL7 N7 A7 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
-MNR7 Y7 N7 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MPR7 Y7 N7 VDD VDD sg13_lv_pmos w=420.00n l=130.00n
+.SUBCKT pin_blocked A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=300.00n l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=420.00n l=130.00n
 .ENDS

@@ -1,9 +1,7 @@
 # =============================================================================
-# row_nmos.py          MN1 fills the n row exactly (0.85 um)
+# row_nmos.py          nMOS filling the n row
 # =============================================================================
 
-SITES = 5
-N_ROW = [(1, "VSS MN1 Y")]
-P_ROW = [(1, "VDD MP1 Y")]
-ROUTES = {}
-PINS = ["A", "Y"]
+N_ROW = [(0.26, "VSS MN1 Y")]
+P_ROW = [(0.26, "VDD MP1 Y")]
+PINS = {"A": (1.08, 3), "Y": (1.08, 1)}

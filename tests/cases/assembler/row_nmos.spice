@@ -1,8 +1,8 @@
 * =============================================================================
-* row_nmos.spice          inverter whose nMOS fills the n row
+* row_nmos.spice          nMOS filling the n row
 * =============================================================================
 .SUBCKT row_nmos A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN1 Y A VSS VSS sg13_lv_nmos w=850.00n l=130.00n
-MP1 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=420.00n l=130.00n
 .ENDS

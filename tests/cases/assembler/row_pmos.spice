@@ -1,8 +1,8 @@
 * =============================================================================
-* row_pmos.spice          inverter whose pMOS fills the p row
+* row_pmos.spice          pMOS filling the p row
 * =============================================================================
 .SUBCKT row_pmos A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN1 Y A VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+MN1 Y A VSS VSS sg13_lv_nmos w=300.00n l=130.00n
 MP1 Y A VDD VDD sg13_lv_pmos w=1240.00n l=130.00n
 .ENDS

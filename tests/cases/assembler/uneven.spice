@@ -1,5 +1,5 @@
 * =============================================================================
-* uneven.spice          narrow and wide nMOS sharing a contact column
+* uneven.spice          narrow and wide devices sharing a contact
 * =============================================================================
 .SUBCKT uneven A B Y Z VDD VSS
 *.PININFO A:I B:I Y:O Z:O VDD:B VSS:B

@@ -1,9 +1,7 @@
 # =============================================================================
-# unplaced.py          plan without MP2
+# unplaced.py          MP2 left out of the rows
 # =============================================================================
 
-SITES = 9
-N_ROW = [(1, "VSS MN1 X"), (5, "VSS MN2 Y")]
-P_ROW = [(1, "VDD MP1 X")]
-ROUTES = {"X": 1}
-PINS = ["A", "Y"]
+N_ROW = [(0.26, "VSS MN1 Y"), (1.28, "Z MN2 VSS")]
+P_ROW = [(0.26, "VDD MP1 Y")]
+PINS = {}

@@ -1,10 +1,10 @@
 * =============================================================================
-* unplaced.spice          two inverters in a chain
+* unplaced.spice          two inverters
 * =============================================================================
-.SUBCKT unplaced A Y VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
-MN1 X A VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MP1 X A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
-MN2 Y X VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MP2 Y X VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+.SUBCKT unplaced A Y Z VDD VSS
+*.PININFO A:I Y:O Z:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=300.00n l=130.00n
+MN2 Z A VSS VSS sg13_lv_nmos w=300.00n l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=420.00n l=130.00n
+MP2 Z A VDD VDD sg13_lv_pmos w=420.00n l=130.00n
 .ENDS

@@ -1,8 +1,8 @@
 * =============================================================================
-* wide_nmos.spice          inverter whose nMOS overfills the n row
+* wide_nmos.spice          nMOS a step wider than the n row
 * =============================================================================
 .SUBCKT wide_nmos A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN1 Y A VSS VSS sg13_lv_nmos w=855.00n l=130.00n
-MP1 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+MP1 Y A VDD VDD sg13_lv_pmos w=420.00n l=130.00n
 .ENDS

@@ -1,9 +1,7 @@
 # =============================================================================
-# wide_pmos.py          MP1 one grid step too wide for the p row
+# wide_pmos.py          pMOS a step wider than the p row
 # =============================================================================
 
-SITES = 5
-N_ROW = [(1, "VSS MN1 Y")]
-P_ROW = [(1, "VDD MP1 Y")]
-ROUTES = {}
-PINS = ["A", "Y"]
+N_ROW = [(0.26, "VSS MN1 Y")]
+P_ROW = [(0.26, "VDD MP1 Y")]
+PINS = {"A": (1.08, 1), "Y": (1.08, 2)}

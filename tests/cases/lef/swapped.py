@@ -2,8 +2,6 @@
 # swapped.py          inverter with input Q and output D
 # =============================================================================
 
-SITES = 5
-N_ROW = [(1, "VSS MN1 D")]
-P_ROW = [(1, "VDD MP1 D")]
-ROUTES = {}
-PINS = ["Q", "D"]
+N_ROW = [(0.26, "VSS MN1 D")]
+P_ROW = [(0.26, "VDD MP1 D")]
+PINS = {"Q": (1.08, 1), "D": (1.08, 2)}

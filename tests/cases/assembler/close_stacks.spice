@@ -1,10 +1,0 @@
-* =============================================================================
-* close_stacks.spice          two inverters, n diffusions in adjacent columns
-* =============================================================================
-.SUBCKT close_stacks A Y Z VDD VSS
-*.PININFO A:I Y:O Z:O VDD:B VSS:B
-MN1 Y A VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MP1 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
-MN2 Z A VSS VSS sg13_lv_nmos w=420.00n l=130.00n
-MP2 Z A VDD VDD sg13_lv_pmos w=840.00n l=130.00n
-.ENDS

@@ -1,8 +1,0 @@
-* =============================================================================
-* split_pads.spice          nMOS and pMOS gates on separate inputs
-* =============================================================================
-.SUBCKT split_pads A B Y VDD VSS
-*.PININFO A:I B:I Y:O VDD:B VSS:B
-MN1 Y A VSS VSS sg13_lv_nmos w=600.00n l=130.00n
-MP1 Y B VDD VDD sg13_lv_pmos w=1180.00n l=130.00n
-.ENDS
