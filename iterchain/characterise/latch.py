@@ -167,8 +167,6 @@ def read_delay(values, windows, vdd):
 def constraint_job(cell, netlist, corner, kind, data_edge):
     """Setup or hold of a rising (data_edge 1) or falling (0) data edge, 3 by 3 points."""
     level = levels(corner)
-    closing = 8 * NS
-    stop = closing + 7 * NS
     start, final = (0, "{vdd}") if data_edge else ("{vdd}", 0)
     if kind == "setup":
         data_time = "{tc - sk - rd/2}", "{tc - sk + rd/2}"
@@ -176,7 +174,7 @@ def constraint_job(cell, netlist, corner, kind, data_edge):
         data_time = "{tc + sk - rd/2}", "{tc + sk + rd/2}"
 
     lines = [header(corner, f"{cell.name} {kind} of {cell.data} {'rising' if data_edge else 'falling'}"),
-             f".param tc={seconds(closing)} sk=0 rd=1e-10 rg=1e-10",
+             ".param tc=5e-9 sk=0 rd=1e-10 rg=1e-10",
              "VG gate 0 pwl(0 {vdd} {tc - rg/2} {vdd} {tc + rg/2} 0)",
              f"VD d 0 pwl(0 {start} {data_time[0]} {start} {data_time[1]} {final})",
              *single_instance(cell, netlist)]
@@ -187,8 +185,14 @@ def constraint_job(cell, netlist, corner, kind, data_edge):
     for (constrained_index, related_index), guess, width in grid_guesses(ramps, ramps):
             constrained, related = CONSTRAINTS[constrained_index], CONSTRAINTS[related_index]
             tag = f"{constrained_index}{related_index}"
+
+            # The closing edge leaves room for the reference D edge ahead of
+            # it, and the run ends once Q has settled after it.
+            closing = ramp(constrained * NS) + ramp(related * NS) / 2 + 2.5 * NS
+            stop = closing + ramp(related * NS) / 2 + 4 * NS
             control += [f"alterparam rd = {seconds(ramp(constrained * NS))}",
-                        f"alterparam rg = {seconds(ramp(related * NS))}"]
+                        f"alterparam rg = {seconds(ramp(related * NS))}",
+                        f"alterparam tc = {seconds(closing)}"]
             if kind == "setup":
                 reference = ramp(constrained * NS) / 2 + ramp(related * NS) / 2 + 1.5 * NS
                 edge_word = "rise=1" if data_edge else "fall=1"
@@ -200,6 +204,9 @@ def constraint_job(cell, netlist, corner, kind, data_edge):
                 settled = f"qe >= {level['near1']}" if data_edge else f"qe <= {level['near0']}"
                 trial = [f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",
                          f"let tchk = {seconds(closing)} - st + {PUSH_OUT} * ref{tag}",
+                         f"if tchk > {seconds(stop - 0.02 * NS)}",
+                         f"  let tchk = {seconds(stop - 0.02 * NS)}",
+                         "end",
                          f"meas tran qa find v(q) at=$&tchk",
                          f"meas tran qe find v(q) at={seconds(stop - 0.02 * NS)}",
                          "let ok = 0",
