@@ -85,6 +85,20 @@ def test_wider_gate_keeps_its_activ_extension_past_a_shared_contact(kit):
     assert any(box[0] == "n" and box[1] == wide - extension and box[4] - box[2] == 840 for box in placement.activ)
 
 
+def test_last_contact_may_sit_past_the_contacted_pitch(kit):
+    placement = placed(kit, "end_contact")
+    contacts = {(item.row, item.net): item.x for item in placement.contacts()}
+    assert contacts[("n", "Y")] == contacts[("p", "Y")] == 1080
+    assert gate_x(placement, "MN1") == 670
+    assert any(box[0] == "n" and box[3] == 1080 + kit.nm("Cnt_a") // 2 + kit.nm("Cnt_c") for box in placement.activ)
+
+
+def test_last_contact_inside_the_gate_reach_is_refused(kit):
+    message = r"end_contact_near: x = 0.760 um: contact Y is 245 nm from MN1, under Gat_a / 2 \+ Cnt_f"
+    with pytest.raises(PlanError, match=message):
+        placed(kit, "end_contact_near")
+
+
 def test_gates_need_not_sit_on_the_site_grid(kit):
     placement = placed(kit, "pitch_contacted")
     assert gate_x(placement, "MN1") % row.SITE_WIDTH and placement.width % row.SITE_WIDTH == 0
@@ -137,6 +151,26 @@ def test_wide_gate_pad_is_kept_off_a_track_beside_its_activ(kit):
     wiring = Wiring(kit, chan, nets)
     assert not wiring.place(request, "Metal1", 1)
     assert wiring.place(request, "Metal1", 3)
+
+
+def column_wiring(kit):
+    placement = placed(kit, "gate_column")
+    chan, limits = channel(kit), row.row_limits(kit)
+    nets = collect(kit, limits, chan, placement, straps(kit, limits, chan, placement))
+    return Wiring(kit, chan, nets), Request("A", 300, 1200), Request("B", 300, 1200)
+
+
+def test_n_and_p_gates_in_one_column_keep_gat_b_on_adjacent_tracks(kit):
+    # track pitch 0.39 um leaves 0.09 um between the two poly stubs
+    wiring, low, high = column_wiring(kit)
+    assert wiring.place(low, "Metal1", 1)
+    assert not wiring.place(high, "Metal1", 2)
+
+
+def test_n_and_p_gates_in_one_column_pass_two_tracks_apart(kit):
+    wiring, low, high = column_wiring(kit)
+    assert wiring.place(low, "Metal1", 1)
+    assert wiring.place(high, "Metal1", 3)
 
 
 def test_device_at_the_least_width_passes_placement(kit):

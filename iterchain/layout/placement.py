@@ -100,7 +100,8 @@ def parse_gate(cell, token):
 
 def place_strip(kit, cell, strip, schematic, limits, used):
     steps = pitches(kit)
-    tokens = strip.tokens
+    tokens = list(strip.tokens)
+    tokens[-1], end_x = parse_gate(cell, tokens[-1])
     nets = tokens[0::2]
     if nets[0].startswith("~") or nets[-1].startswith("~"):
         raise PlanError(f"{cell}: x = {um(strip.x)} um: a strip must end on contacted nets")
@@ -152,7 +153,12 @@ def place_strip(kit, cell, strip, schematic, limits, used):
         if position == 0:
             x = strip.x
         elif position == len(gates):
-            x = gates[-1].x + steps.half
+            x = gates[-1].x + steps.half if end_x is None else end_x
+            if x - gates[-1].x < steps.half:
+                raise PlanError(f"{cell}: x = {um(x)} um: contact {token} is {x - gates[-1].x} nm from "
+                                f"{gates[-1].device.name}, under Gat_a / 2 + Cnt_f + Cnt_a / 2 ({steps.half} nm)")
+            if x % kit.grid:
+                raise PlanError(f"{cell}: x = {um(x)} um: contact {token} is off the {kit.grid} nm grid")
         else:
             middle = (gates[position - 1].x + gates[position].x) // 2
             x = middle - middle % kit.grid
