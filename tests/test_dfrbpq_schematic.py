@@ -2,23 +2,15 @@
 # test_dfrbpq_schematic.py     schematic benches of rh_dfrbpq_1 in ngspice
 # =============================================================================
 
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from iterchain.schematic import read_schematic
-from test_dlhq_schematic import (
-    CORNERS,
-    HIT_CHARGE,
-    PDK_ROOT,
-    SPICEINIT,
-    TOLERANCE,
-    simulation_netlist,
-)
+from test_dlhq_schematic import CORNERS, HIT_CHARGE, SPICEINIT, TOLERANCE
+from test_dlhq_schematic import simulate as simulate_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "rh_dfrbpq_1" / "rh_dfrbpq_1.spice"
@@ -35,7 +27,6 @@ PAIRS       = (("ma", "mc"), ("mb", "md"), ("sa", "sc"), ("sb", "sd"))
 CYCLES      = 16
 MAX_DELAY   = 1.0e-9
 SETUP_STEPS = tuple(range(0, 350, 50))
-MEASUREMENT = re.compile(r"^([a-z_][a-z0-9_]*)\s+=\s+([-+0-9.e]+)", re.MULTILINE)
 SUPPLY      = re.compile(r"^\.param\s+vsupply\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
 
 
@@ -50,33 +41,8 @@ def supply(corner):
 # -----------------------------------------------------------------------------
 
 def simulate(deck, folder, corner, scenario=None):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    assert SPICEINIT.is_file(), f"missing {SPICEINIT}"
     assert CELL.is_file(), f"missing {CELL}"
-
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    shutil.copy(CASES / f"corner_{corner}.inc", folder / "corner.inc")
-    shutil.copy(CASES / deck, folder / deck)
-    (folder / "cell.spice").write_text(simulation_netlist(CELL.read_text()))
-    if scenario is not None:
-        (folder / "scenario.inc").write_text(scenario)
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    run = subprocess.run(
-        [ngspice, "-b", deck],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=300,
-    )
-    measured = {name: float(value) for name, value in MEASUREMENT.findall(run.stdout)}
-    assert run.returncode == 0 and measured, (
-        f"ngspice failed on {deck}:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}"
-    )
-    return measured
+    return simulate_cell(deck, folder, CELL.read_text(), corner, scenario, cases=CASES)
 
 
 @pytest.fixture(scope="module")

@@ -51,15 +51,15 @@ def simulation_netlist(schematic):
     return "\n".join(lines) + "\n"
 
 
-def simulate(deck, folder, schematic, corner, scenario=None):
+def simulate(deck, folder, schematic, corner, scenario=None, cases=CASES):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     assert SPICEINIT.is_file(), f"missing {SPICEINIT}"
 
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
-    shutil.copy(CASES / f"corner_{corner}.inc", folder / "corner.inc")
-    shutil.copy(CASES / deck, folder / deck)
+    shutil.copy(cases / f"corner_{corner}.inc", folder / "corner.inc")
+    shutil.copy(cases / deck, folder / deck)
     (folder / "cell.spice").write_text(simulation_netlist(schematic))
     if scenario is not None:
         (folder / "scenario.inc").write_text(scenario)
