@@ -66,6 +66,20 @@ def single_instance(cell, netlist):
     return [supply(0), instance(cell, netlist, 0, nets), "CL0 q 0 1f"]
 
 
+def captured(level, rising, stop):
+    """Trial lines that set ok when Q is past 50 % at tchk and settled at stop."""
+    compare = ">=" if rising else "<="
+    settled = f"qe >= {level['near1']}" if rising else f"qe <= {level['near0']}"
+    return ["meas tran qa find v(q) at=$&tchk",
+            f"meas tran qe find v(q) at={seconds(stop - 0.02 * NS)}",
+            "let ok = 0",
+            f"if qa {compare} {level['mid']}",
+            f"  if {settled}",
+            "    let ok = 1",
+            "  end",
+            "end"]
+
+
 def keep(name):
     """Move a measured vector into the const plot before the next analysis drops it."""
     return [f"set skept = $&{name}", "destroy all", f"let {name} = $skept"]
@@ -200,21 +214,12 @@ def constraint_job(cell, netlist, corner, kind, data_edge):
                             f"meas tran ref{tag} trig v(d) val={level['mid']} {edge_word} "
                             f"targ v(q) val={level['mid']} {edge_word}",
                             *keep(f"ref{tag}")]
-                compare = ">=" if data_edge else "<="
-                settled = f"qe >= {level['near1']}" if data_edge else f"qe <= {level['near0']}"
                 trial = [f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",
                          f"let tchk = {seconds(closing)} - st + {PUSH_OUT} * ref{tag}",
                          f"if tchk > {seconds(stop - 0.02 * NS)}",
                          f"  let tchk = {seconds(stop - 0.02 * NS)}",
                          "end",
-                         f"meas tran qa find v(q) at=$&tchk",
-                         f"meas tran qe find v(q) at={seconds(stop - 0.02 * NS)}",
-                         "let ok = 0",
-                         f"if qa {compare} {level['mid']}",
-                         f"  if {settled}",
-                         "    let ok = 1",
-                         "  end",
-                         "end"]
+                         *captured(level, data_edge, stop)]
             else:
                 extreme = "max" if data_edge else "min"
                 bound = f"qx <= {level['near0']}" if data_edge else f"qx >= {level['near1']}"
@@ -281,18 +286,9 @@ def pulse_job(cell, netlist, corner):
                         f"meas tran ref{tag} trig v(gate) val={level['mid']} rise=1 "
                         f"targ v(q) val={level['mid']} {edge_word}",
                         *keep(f"ref{tag}")]
-            compare = ">=" if written else "<="
-            settled = f"qe >= {level['near1']}" if written else f"qe <= {level['near0']}"
             trial = [f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",
                      f"let tchk = {seconds(opening)} + {PUSH_OUT} * ref{tag}",
-                     "meas tran qa find v(q) at=$&tchk",
-                     f"meas tran qe find v(q) at={seconds(stop - 0.02 * NS)}",
-                     "let ok = 0",
-                     f"if qa {compare} {level['mid']}",
-                     f"  if {settled}",
-                     "    let ok = 1",
-                     "  end",
-                     "end"]
+                     *captured(level, written, stop)]
             control += search_block(tag, "tw", fix_tags(guess, written), width, trial, floor=0.01e-9)
             expected.append(f"found_{tag}")
     control += [".endc", ".end", ""]
