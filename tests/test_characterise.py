@@ -341,3 +341,10 @@ def test_number_formats():
     assert liberty.number(1234567.0) == "1.23457e+06"
     assert liberty.number(-0.0) == "0"
     assert liberty.number(-1.5e-13) == "-1.5e-13"
+
+
+def test_search_applies_its_own_lines_without_a_reset():
+    from iterchain.characterise.search import search_block
+    lines = search_block("00", ["alter @vd[pwl] = [ 0 0 $&st 1.2 ]"], "1e-10", "1e-11", ["let ok = 1"])
+    assert "  alter @vd[pwl] = [ 0 0 $&st 1.2 ]" in lines
+    assert not any("alterparam" in line or line.strip() == "reset" for line in lines)

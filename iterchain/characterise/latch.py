@@ -181,57 +181,58 @@ def read_delay(values, windows, vdd):
 def constraint_job(cell, netlist, corner, kind, data_edge):
     """Setup or hold of a rising (data_edge 1) or falling (0) data edge, 3 by 3 points."""
     level = levels(corner)
-    start, final = (0, "{vdd}") if data_edge else ("{vdd}", 0)
-    if kind == "setup":
-        data_time = "{tc - sk - rd/2}", "{tc - sk + rd/2}"
-    else:
-        data_time = "{tc + sk - rd/2}", "{tc + sk + rd/2}"
+    vdd = corner.vdd
+    start, final = (0, vdd) if data_edge else (vdd, 0)
 
+    # The sources are placeholders that every point and trial alters, because
+    # an alter needs no reset of the circuit, which costs as much as a trial.
     lines = [header(corner, f"{cell.name} {kind} of {cell.data} {'rising' if data_edge else 'falling'}"),
-             ".param tc=5e-9 sk=0 rd=1e-10 rg=1e-10",
-             "VG gate 0 pwl(0 {vdd} {tc - rg/2} {vdd} {tc + rg/2} 0)",
-             f"VD d 0 pwl(0 {start} {data_time[0]} {start} {data_time[1]} {final})",
+             f"VG gate 0 pwl(0 {vdd} 1e-9 {vdd} 1.1e-9 0)",
+             f"VD d 0 pwl(0 {start} 1e-9 {start} 1.1e-9 {final})",
              *single_instance(cell, netlist)]
 
     control = [".control", "set num_threads=1"]
     expected = []
     ramps = [ramp(slew * NS) for slew in CONSTRAINTS]
+    sign = "-" if kind == "setup" else "+"
     for (constrained_index, related_index), guess, width in grid_guesses(ramps, ramps):
-            constrained, related = CONSTRAINTS[constrained_index], CONSTRAINTS[related_index]
-            tag = f"{constrained_index}{related_index}"
+        tag = f"{constrained_index}{related_index}"
+        data_ramp, gate_ramp = ramps[constrained_index], ramps[related_index]
 
-            # The closing edge leaves room for the reference D edge ahead of
-            # it, and the run ends once Q has settled after it.
-            closing = ramp(constrained * NS) + ramp(related * NS) / 2 + 2.5 * NS
-            stop = closing + ramp(related * NS) / 2 + 4 * NS
-            control += [f"alterparam rd = {seconds(ramp(constrained * NS))}",
-                        f"alterparam rg = {seconds(ramp(related * NS))}",
-                        f"alterparam tc = {seconds(closing)}"]
-            if kind == "setup":
-                reference = ramp(constrained * NS) / 2 + ramp(related * NS) / 2 + 1.5 * NS
-                edge_word = "rise=1" if data_edge else "fall=1"
-                control += [f"alterparam sk = {seconds(reference)}", "reset", f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",
-                            f"meas tran ref{tag} trig v(d) val={level['mid']} {edge_word} "
-                            f"targ v(q) val={level['mid']} {edge_word}",
-                            *keep(f"ref{tag}")]
-                trial = [f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",
-                         f"let tchk = {seconds(closing)} - st + {PUSH_OUT} * ref{tag}",
-                         f"if tchk > {seconds(stop - 0.02 * NS)}",
-                         f"  let tchk = {seconds(stop - 0.02 * NS)}",
-                         "end",
-                         *captured(level, data_edge, stop)]
-            else:
-                extreme = "max" if data_edge else "min"
-                bound = f"qx <= {level['near0']}" if data_edge else f"qx >= {level['near1']}"
-                trial = [f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",
-                         f"meas tran qx {extreme} v(q) from={seconds(0.5 * NS)} "
-                         f"to={seconds(stop - 0.02 * NS)}",
-                         "let ok = 0",
-                         f"if {bound}",
-                         "  let ok = 1",
-                         "end"]
-            control += search_block(tag, "sk", guess, width, trial)
-            expected.append(f"found_{tag}")
+        # The closing edge leaves room for the reference D edge ahead of it,
+        # and the run ends once Q has settled after it.
+        closing = data_ramp + gate_ramp / 2 + 2.5 * NS
+        stop = closing + gate_ramp / 2 + 4 * NS
+        data_edge_lines = [f"let sd0 = {seconds(closing)} {sign} st - {seconds(data_ramp / 2)}",
+                           f"let sd1 = {seconds(closing)} {sign} st + {seconds(data_ramp / 2)}",
+                           f"alter @vd[pwl] = [ 0 {start} $&sd0 {start} $&sd1 {final} ]"]
+        control.append(f"alter @vg[pwl] = [ 0 {vdd} {seconds(closing - gate_ramp / 2)} {vdd} "
+                       f"{seconds(closing + gate_ramp / 2)} 0 ]")
+        run = f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}"
+        if kind == "setup":
+            edge_word = "rise=1" if data_edge else "fall=1"
+            control += [f"let st = {seconds(data_ramp / 2 + gate_ramp / 2 + 1.5 * NS)}",
+                        *data_edge_lines, run,
+                        f"meas tran ref{tag} trig v(d) val={level['mid']} {edge_word} "
+                        f"targ v(q) val={level['mid']} {edge_word}",
+                        *keep(f"ref{tag}")]
+            trial = [run,
+                     f"let tchk = {seconds(closing)} - st + {PUSH_OUT} * ref{tag}",
+                     f"if tchk > {seconds(stop - 0.02 * NS)}",
+                     f"  let tchk = {seconds(stop - 0.02 * NS)}",
+                     "end",
+                     *captured(level, data_edge, stop)]
+        else:
+            extreme = "max" if data_edge else "min"
+            bound = f"qx <= {level['near0']}" if data_edge else f"qx >= {level['near1']}"
+            trial = [run,
+                     f"meas tran qx {extreme} v(q) from={seconds(0.5 * NS)} to={seconds(stop - 0.02 * NS)}",
+                     "let ok = 0",
+                     f"if {bound}",
+                     "  let ok = 1",
+                     "end"]
+        control += search_block(tag, data_edge_lines, guess, width, trial)
+        expected.append(f"found_{tag}")
     control += [".endc", ".end", ""]
 
     name = f"{kind}_{'rise' if data_edge else 'fall'}"
@@ -257,39 +258,54 @@ def read_constraint(values, context):
 
 def pulse_job(cell, netlist, corner):
     level = levels(corner)
+    vdd = corner.vdd
     close = 0.2 * NS
     opening = 2 * NS
     stop = opening + 9 * NS
     side = ramp(SIDE_SLEW * NS)
+    first = f"0 {vdd} {seconds(close - side / 2)} {vdd} {seconds(close + side / 2)} 0"
 
     lines = [header(corner, f"{cell.name} least {cell.enable} pulse"),
-             f".param tw=1e-9 rg=1e-10 to={seconds(opening)} dv=0",
-             f".param top={{vdd*min(1, (1 + tw/rg)/2)}} half={{min(rg, tw)/2}}",
-             f"VG gate 0 pwl(0 {{vdd}} {seconds(close - side / 2)} {{vdd}} {seconds(close + side / 2)} 0 "
-             "{to - rg/2} 0 {to + half} {top} {to + tw - half + 1e-13} {top} {to + tw + rg/2} 0)",
-             f"VD d 0 pwl(0 {{vdd - dv}} {seconds(close + 0.3 * NS - side / 2)} {{vdd - dv}} "
-             f"{seconds(close + 0.3 * NS + side / 2)} {{dv}})",
+             f"VG gate 0 pwl({first})",
+             f"VD d 0 pwl(0 0 1e-9 0 1.1e-9 {vdd})",
              *single_instance(cell, netlist)]
 
     control = [".control", "set num_threads=1"]
     expected = []
     ramps = [ramp(slew * NS) for slew in CONSTRAINTS]
     for written in (1, 0):
+        old, new = (0, vdd) if written else (vdd, 0)
+        control.append(f"alter @vd[pwl] = [ 0 {old} {seconds(close + 0.3 * NS - side / 2)} {old} "
+                       f"{seconds(close + 0.3 * NS + side / 2)} {new} ]")
         for (index, _), guess, width in grid_guesses(ramps, [0], start=0.15e-9):
             tag = f"{written}{index}"
             edge_word = "rise=1" if written else "fall=1"
-            reference = ramps[index] + 2 * NS
-            control += [f"alterparam dv = {corner.vdd if written else 0}",
-                        f"alterparam rg = {seconds(ramps[index])}",
-                        f"alterparam tw = {seconds(reference)}", "reset",
-                        f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",
+            gate_ramp = ramps[index]
+
+            # A pulse narrower than its ramps becomes a triangle of the same
+            # slopes, whose 50 % points are still tw apart.
+            pulse = ["let ph = st / 2",
+                     f"if st > {seconds(gate_ramp)}",
+                     f"  let ph = {seconds(gate_ramp / 2)}",
+                     "end",
+                     f"let pt = {vdd} * (1 + st / {seconds(gate_ramp)}) / 2",
+                     f"if pt > {vdd}",
+                     f"  let pt = {vdd}",
+                     "end",
+                     f"let g3 = {seconds(opening - gate_ramp / 2)}",
+                     f"let g4 = {seconds(opening)} + ph",
+                     f"let g5 = {seconds(opening)} + st - ph + 1e-13",
+                     f"let g6 = {seconds(opening + gate_ramp / 2)} + st",
+                     f"alter @vg[pwl] = [ {first} $&g3 0 $&g4 $&pt $&g5 $&pt $&g6 0 ]"]
+            run = f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}"
+            control += [f"let st = {seconds(gate_ramp + 2 * NS)}", *pulse, run,
                         f"meas tran ref{tag} trig v(gate) val={level['mid']} rise=1 "
                         f"targ v(q) val={level['mid']} {edge_word}",
                         *keep(f"ref{tag}")]
-            trial = [f"tran {STEP} {seconds(stop)} 0 {SEARCH_MAX_STEP}",
+            trial = [run,
                      f"let tchk = {seconds(opening)} + {PUSH_OUT} * ref{tag}",
                      *captured(level, written, stop)]
-            control += search_block(tag, "tw", fix_tags(guess, written), width, trial, floor=0.01e-9)
+            control += search_block(tag, pulse, fix_tags(guess, written), width, trial, floor=0.01e-9)
             expected.append(f"found_{tag}")
     control += [".endc", ".end", ""]
     context = f"{cell.name}/{corner.name}: least {cell.enable} pulse"

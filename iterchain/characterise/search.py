@@ -9,6 +9,9 @@ from iterchain.characterise.grid import SEARCH_STEPS, SEARCH_TRIALS
 def search_block(tag, param, guess, width, trial, floor=None):
     """Control lines that search param for the least passing value.
 
+    param is a .param name, set by alterparam and reset, or the control lines
+    that apply the value in vector st to the circuit directly.
+
     The block widens the bracket guess - width .. guess + width, doubling its
     step, until the upper end passes and the lower end fails, then halves it
     SEARCH_STEPS times. trial holds the lines that run one simulation with the
@@ -18,6 +21,10 @@ def search_block(tag, param, guess, width, trial, floor=None):
     Vectors made by let live in the plot of the last analysis, so the block
     keeps its state in the const plot and drops each trial's plot after it.
     """
+    if isinstance(param, str):
+        setting = [f"  alterparam {param} = $&st", "  reset"]
+    else:
+        setting = [f"  {line}" for line in param]
     lines = [
         f"let sl = {guess} - {width}",
         f"let sh = {guess} + {width}",
@@ -34,8 +41,7 @@ def search_block(tag, param, guess, width, trial, floor=None):
     lines += [
         "let st = sh",
         "dowhile sdone = 0",
-        f"  alterparam {param} = $&st",
-        "  reset",
+        *setting,
         *[f"  {line}" for line in trial],
         "  set sokay = $&ok",
         "  destroy all",
