@@ -95,28 +95,29 @@ pending list under ``project:budget``.
 
 The characteriser was measured alone on rh_dlhq_1 at both corners with
 ``taskset -c 0,1 .venv/bin/python -m iterchain.stage characterise --
-.venv/bin/python -m iterchain.characterise`` on the change that added it. It
-took 184.9 s of wall time and 6.04 core-minutes. The wall time of each
+.venv/bin/python -m iterchain.characterise rh_dlhq_1`` on the change that
+made the constraint and pulse searches alter their source waveforms in place
+of a reset of the circuit. It took 131.2 s of wall time and 4.30
+core-minutes, against 6.04 before that change. The wall time of each
 single-threaded ngspice job gives the split below.
 
 ==============================  ====================  ==============
 job kind                        count, two corners    core-seconds
 ==============================  ====================  ==============
-delay, slew and output energy   2 arcs, 20 rows       107.1
-setup and hold                  4 tables, 8 runs      179.8
-least pulse width               1 pin, 2 runs         29.3
-input capacitance and energy    2 pins, 8 runs        43.1
-leakage                         6 states, 12 runs     2.6
+delay, slew and output energy   2 arcs, 20 rows       101.8
+setup and hold                  4 tables, 8 runs      90.3
+least pulse width               1 pin, 2 runs         19.2
+input capacitance and energy    2 pins, 8 runs        43.5
+leakage                         6 states, 12 runs     2.9
 ==============================  ====================  ==============
 
 Scaled by the counts of the eight cells (18 delay arcs, 60 constraint tables,
 20 pulse widths and 26 input pins, as the cells of the architecture need
-them), characterisation would take about 81 core-minutes, against the 36 of
-the budget. This is over the budget by a factor of 2.2. Constraint tables are
-56 % of it. Each constraint trial simulates 15 ns at a step of at most 40 ps
-although the edges sit in its last 8 ns, and each delay row runs 10 ps steps
-through up to 33 ns of settling. Starting each trial closer to its edges,
-trimming the settling time with the load, and running the reference delay
-once per table would bring it under. Until that is measured the stage stays
-under ``project:budget``.
-
+them), characterisation would take about 54 core-minutes, against the 36 of
+the budget. This is over the budget by a factor of 1.5. Constraint tables are
+42 % of it and delay rows 28 %. Each delay row runs 10 ps steps through up
+to 33 ns of settling, and a longer step of 25 ps moved the slews of small
+loads by up to 12 %, so the step stays. Trimming the settling time with the
+load, running the reference delay of a constraint table once, and a
+neighbour guess for the first point of each table would bring it closer.
+Until that is measured the stage stays under ``project:budget``.

@@ -47,8 +47,8 @@ Table 1 lists the findings of the first review.
        105 core-minutes (the architecture, section 13).
      - ``make test`` prints the core-minutes of every stage
        (iterchain/stage.py, tests/test_stage.py), and doc/budget.rst holds the
-       measurement on two cores. Characterisation of rh_dlhq_1 took 6.50
-       core-minutes, which scales to about 81 for the eight cells, over the
+       measurement on two cores. Characterisation of rh_dlhq_1 took 4.30
+       core-minutes, which scales to about 54 for the eight cells, over the
        36 booked (doc/budget.rst, section 4). It stays under
        ``project:budget``.
    * - 2
