@@ -106,7 +106,7 @@ is raised. The VDD current is then averaged over the last 1 us of a 5 us hold,
 to let floating nodes inside off stacks settle. A second instance in the same
 deck holds Q=1 (``D&!GATE&Q``) on a supply of its own. Its figure must match
 its own Liberty value and must differ from the Q=0 value by more than the
-tolerance, so a swapped state is caught. The Liberty value of Q=1 is 20 %
+tolerance, so a swapped state is caught. The Liberty value of Q=1 is 35 %
 below that of Q=0.
 
 3.2 Delay
@@ -118,7 +118,7 @@ measured on a single transparent instance driven by a PULSE source with edges
 of 0.161 ns (0.0966 ns from 20 % to 80 %), with gear integration and a step of
 at most 1 ps. The 50 % crossings of D and Q are found with ``meas ... when``.
 Each Liberty edge must match the measured edge of its own sense and must miss
-the opposite one. Note that cell_fall is 26 % above cell_rise at this point.
+the opposite one. Note that cell_fall is 8 % above cell_rise at this point.
 
 3.3 Load slope
 --------------
@@ -134,20 +134,20 @@ the opposite rail by a source.
 
 The table below holds the figures of the run
 ``.venv/bin/python -m pytest tests/test_second_opinion.py -q -s`` on 2026-12-20
-after the latch was redrawn by the dense assembler, which took 4.7 s. The ratio is the second opinion over the Liberty figure.
+after the latch was redrawn in 34 sites with pMOS access devices. The ratio is the second opinion over the Liberty figure.
 
 =============================  ===========  ==============  ======  ===================
 figure                         Liberty      second opinion  ratio   required
 =============================  ===========  ==============  ======  ===================
-leakage D&!GATE&!Q             322.422 pW   322.422 pW      1.0000  within 10 %
-leakage D&!GATE&Q              258.360 pW   258.360 pW      1.0000  within 10 %
-Q=1 hold against D&!GATE&!Q    322.422 pW   258.360 pW      0.8013  outside 10 %
-cell_rise                      0.37526 ns   0.37539 ns      1.0004  within 3 %
-cell_fall                      0.47349 ns   0.47349 ns      1.0000  within 3 %
-falling Q against cell_rise    0.37526 ns   0.47349 ns      1.2618  outside 3 %
-rising Q against cell_fall     0.47349 ns   0.37539 ns      0.7928  outside 3 %
-cell_rise load slope           2.813 ns/pF  2.635 ns/pF     0.937   within a factor 2
-cell_fall load slope           2.312 ns/pF  2.151 ns/pF     0.930   within a factor 2
+leakage D&!GATE&!Q             560.891 pW   560.891 pW      1.0000  within 10 %
+leakage D&!GATE&Q              363.126 pW   363.126 pW      1.0000  within 10 %
+Q=1 hold against D&!GATE&!Q    560.891 pW   363.126 pW      0.6474  outside 10 %
+cell_rise                      0.30077 ns   0.30069 ns      0.9997  within 3 %
+cell_fall                      0.32564 ns   0.32549 ns      0.9996  within 3 %
+falling Q against cell_rise    0.30077 ns   0.32549 ns      1.0822  outside 3 %
+rising Q against cell_fall     0.32564 ns   0.30069 ns      0.9234  outside 3 %
+cell_rise load slope           2.516 ns/pF  2.384 ns/pF     0.948   within a factor 2
+cell_fall load slope           1.969 ns/pF  1.853 ns/pF     0.941   within a factor 2
 =============================  ===========  ==============  ======  ===================
 
 The slope estimates come from saturation currents of 236.7 uA (pull-up, 3.80
@@ -161,31 +161,32 @@ of 96.6 ps and a load of 23.4 fF. Setup and hold are interpolated in both
 libraries at 96.6 ps on both pins, because neither constraint grid holds that
 point. They were printed by ``python -m iterchain.compare`` from the
 committed lib/, which ``make signoff`` wrote on the change that redrew the
-latch with the dense assembler (27 sites). signoff's rebuilt check holds every later build within 1 % of
+latch in 34 sites with pMOS access devices. signoff's rebuilt check holds every later build within 1 % of
 it.
 
 Note that the kit's criterion for setup and hold is not published with its
 Liberty, so a ratio of setup or hold shows the two definitions as much as the
-two cells. The falling D to Q delay waits for LB to be pulled up after LA and
-LC are pulled down, which makes it the slowest arc of the latch.
+two cells. The slowest arc is GATE to Q falling, whose clock wiring runs
+beside storage-node wiring on Metal3. D carries 11.0 fF, because it drives
+both data inverters of the faster write path.
 
 Table 4.1 gives the typical corner (tt, 1.20 V, 25 C).
 
 ============================  ==============  ==============  ======
 figure                        rh_dlhq_1       sg13g2_dlhq_1   ratio 
 ============================  ==============  ==============  ======
-area (um2)                    49.0            30.8            1.59  
-D to Q rise (ps)              375.3           276.8           1.36  
-D to Q fall (ps)              473.5           246.2           1.92  
-GATE to Q rise (ps)           426.1           250.9           1.70  
-GATE to Q fall (ps)           452.1           251.6           1.80  
-setup, D rising (ps)          155.6           117.6           1.32  
-setup, D falling (ps)         237.3           44.7            5.30  
-hold, D rising (ps)           -103.1          -108.0          0.95  
-hold, D falling (ps)          -208.8          -35.6           5.86  
-leakage, mean of states (pW)  287.9           368.5           0.78  
-D capacitance (fF)            3.4             2.3             1.47  
-GATE capacitance (fF)         2.0             2.3             0.90  
+area (um2)                    61.7            30.8            2.00  
+D to Q rise (ps)              300.8           276.8           1.09  
+D to Q fall (ps)              325.6           246.2           1.32  
+GATE to Q rise (ps)           357.3           250.9           1.42  
+GATE to Q fall (ps)           392.2           251.6           1.56  
+setup, D rising (ps)          97.4            117.6           0.83  
+setup, D falling (ps)         168.7           44.7            3.77  
+hold, D rising (ps)           -55.8           -108.0          0.52  
+hold, D falling (ps)          -73.1           -35.6           2.05  
+leakage, mean of states (pW)  448.9           368.5           1.22  
+D capacitance (fF)            11.0            2.3             4.82  
+GATE capacitance (fF)         3.4             2.3             1.48  
 ============================  ==============  ==============  ======
 
 Table 4.2 gives the slow corner (ss, 1.08 V, 125 C).
@@ -193,16 +194,16 @@ Table 4.2 gives the slow corner (ss, 1.08 V, 125 C).
 ============================  ==============  ==============  ======
 figure                        rh_dlhq_1       sg13g2_dlhq_1   ratio 
 ============================  ==============  ==============  ======
-area (um2)                    49.0            30.8            1.59  
-D to Q rise (ps)              589.3           417.1           1.41  
-D to Q fall (ps)              731.5           373.1           1.96  
-GATE to Q rise (ps)           674.6           377.3           1.79  
-GATE to Q fall (ps)           726.1           384.5           1.89  
-setup, D rising (ps)          253.1           178.9           1.41  
-setup, D falling (ps)         358.1           74.3            4.82  
-hold, D rising (ps)           -152.0          -164.0          0.93  
-hold, D falling (ps)          -306.7          -60.2           5.09  
-leakage, mean of states (pW)  1487.1          1700.6          0.87  
-D capacitance (fF)            3.2             2.1             1.52  
-GATE capacitance (fF)         2.0             2.1             0.93  
+area (um2)                    61.7            30.8            2.00  
+D to Q rise (ps)              472.5           417.1           1.13  
+D to Q fall (ps)              504.4           373.1           1.35  
+GATE to Q rise (ps)           556.4           377.3           1.47  
+GATE to Q fall (ps)           613.2           384.5           1.60  
+setup, D rising (ps)          152.8           178.9           0.85  
+setup, D falling (ps)         268.5           74.3            3.62  
+hold, D rising (ps)           -95.0           -164.0          0.58  
+hold, D falling (ps)          -117.5          -60.2           1.95  
+leakage, mean of states (pW)  2612.9          1700.6          1.54  
+D capacitance (fF)            10.8            2.1             5.05  
+GATE capacitance (fF)         3.3             2.1             1.55  
 ============================  ==============  ==============  ======

@@ -135,7 +135,8 @@ Table 1 lists the findings of the first review.
        two-buffer rh_ddfrbpq_1 (the architecture, section 8.3).
      - The study's report in doc/seu_study.rst. On rh_dlhq_1 it found a
        hit on clk_n with GATE closed and D opposite to Q flipping the latch
-       at 18.4 fC, which stands on the pending list as
+       at 35.2 fC (18.4 fC before the pMOS access devices), which stands on
+       the pending list as
        ``project:seu:rh_dlhq_1:clk_n``. The flip-flops are not built.
        Pending: ``project:seu_study``.
    * - 9
@@ -432,10 +433,10 @@ inverter are widened. One fresh review of the plan with this amendment,
 against the requirements alone, gave the three findings of Table 6. Each was
 shown with a failing case, the first two in schematic simulation and the
 third by reading the cell plan. The amended schematic, with the fix of
-finding 5.1, has 29 devices. It is not drawn yet, because the dense
-assembler could not route the four pMOS access gates beside the nMOS ones,
-so rh_dlhq_1 keeps its nMOS access devices and stands on signoff/pending
-under project:latch_speed:rh_dlhq_1.
+finding 5.1, has 29 devices. It is drawn in 34 sites, with every access gate
+0.455 um from its contacts so that its pad drops to Metal3 through its own
+riser, and it passes drc, abutment, lvs, lef, original, pex, logic, liberty
+and arcs in signoff.
 
 .. list-table:: Table 6. Findings of the review of the latch access amendment
    :header-rows: 1
@@ -458,7 +459,11 @@ under project:latch_speed:rh_dlhq_1.
        The schematic testbench keeps every single hit held and every pair
        hit flipped at both corners.
      - The Liberty of the redrawn, extracted latch at both corners against
-       the kit's figures (doc/library.rst), and tests/test_dlhq_schematic.py.
+       the kit's figures (doc/library.rst, section 5.1), and
+       tests/test_dlhq_schematic.py. Three arcs meet 1.5. GATE to Q falling
+       is 1.56 times the kit's delay at tt and 1.60 at ss, because CLK_N and
+       CLK_P run beside storage-node wiring on Metal3. It stays under
+       project:latch_speed:rh_dlhq_1.
    * - 5.2
      - Copied to the flip-flops as it stands, the amendment breaks them. In
        rh_dfrbpq_1, CLK_N is the master's own enable. A pMOS access on CLK_N
@@ -487,7 +492,7 @@ under project:latch_speed:rh_dlhq_1.
 ===============================
 
 The findings of the second round that concern the assembler (16 to 22) were
-carried into the dense assembler, which redrew rh_dlhq_1 in 27 sites. Table 7
+carried into the dense assembler, which redrew rh_dlhq_1. Table 7
 lists each with the test or run that covers it and what is still open.
 
 .. list-table:: Table 7. Assembler findings and their cover
@@ -502,9 +507,10 @@ lists each with the test or run that covers it and what is still open.
      - Gates at 0.51 um across a contact and 0.31 um in series, off the site
        grid: test_gates_at_the_contacted_pitch_are_drawn, the series and
        strip cases at the limit and 5 nm under it in tests/test_assembler.py,
-       and signoff's drc, lvs and abutment on the 27-site rh_dlhq_1. The
-       latch misses its 24 sites by three and rh_dfrbpq_1 is not drawn
-       (project:assembler:latch_sites, project:assembler:tracks).
+       and signoff's drc, lvs and abutment on rh_dlhq_1. The latch, with
+       the pMOS access devices of section 5, misses its 24 sites by ten, and
+       rh_dfrbpq_1 is not drawn (project:assembler:latch_sites,
+       project:assembler:tracks).
    * - 17
      - Metal1 joins cut the Metal1 channel
      - Metal2 drain joins and risers, interval colouring on the three Metal1

@@ -128,7 +128,9 @@ pairs.
 Four nMOS access devices write the cell, A and C from the data and B and D
 from its complement. Only the nodes that go low need a strong write, because
 the interlock then pulls the other two up. The cell has 12 transistors, 8 in
-the interlock and 4 for access.
+the interlock and 4 for access. rh_dlhq_1 adds a pMOS access device beside
+each nMOS one (section 5.1), because its node written high was the last to
+settle.
 
 Latch nodes are named LA, LB, LC and LD, and flip-flop nodes MA to MD (master)
 and SA to SD (slave). A latch node must not be called D, because SPICE would
@@ -141,47 +143,59 @@ merge it with the data pin D.
 -------------
 
 The latch has one storage cell with nodes LA to LD. GATE is buffered to CLK_N
-and then CLK_P, and D passes through two inverters to D_N and D_P. While GATE
-is high, four nMOS access devices on CLK_P write LA and LC from D_P and LB and
-LD from D_N. Q is driven by an inverter from LB, so Q equals LA.
+and then CLK_P. D drives two inverters, D_N and D_X, and D_X drives D_P, so
+D_P does not wait for the loaded D_N. While GATE is high, each node is written
+through a transmission gate: an nMOS access device on CLK_P and a pMOS access
+device on CLK_N, LA and LC from D_P and LB and LD from D_N. The pMOS access
+devices pass the level that the node written high needs, which an nMOS access
+device passes only to a threshold below VDD. Q is driven by an inverter from
+LB, so Q equals LA. The cell has 29 devices. The transmission-gate access is
+an amendment of the architecture for this latch alone, and its review is in
+doc/design_review.rst, section 5.
 
-In the row the storage nodes are placed in the order LA, LC, LB, LD, and the
-output inverter, the gate buffer and the data inverters sit between them. The
-dense assembler draws the latch in 27 sites (12.96 um, 48.99 um2) with 22
-devices, against 17 sites and 30.84 um2 for sg13g2_dlhq_1. It printed the
-node pair distances below when it drew the cell, and the geometry testbench
-measures the same least figure. LA-LC, LB-LC and LB-LD sit exactly at the
-2.5 um limit, so the plan has no margin.
+In the row the storage nodes are placed in the order LA, LC, LD, LB, with the
+D_P drivers, the D_X inverter and the D_N driver between them, and the output
+inverter, the gate buffer and the pins after LB. Every access gate stands
+0.455 um from the contacts on both sides, so its pad drops to Metal3 through
+its own Metal2 riser. The dense assembler draws the latch in 34 sites
+(16.32 um, 61.69 um2), against 17 sites and 30.84 um2 for sg13g2_dlhq_1. It
+printed the node pair distances below when it drew the cell, and the geometry
+testbench measures the same least figure. LA-LC, LB-LD and LC-LD sit exactly
+at the 2.5 um limit, so the plan has no margin.
 
 ========  ============
 pair      distance (um)
 ========  ============
 LA-LC     2.500
-LB-LC     2.500
 LB-LD     2.500
-LA-LB     5.380
-LC-LD     5.380
-LA-LD     8.260
+LC-LD     2.500
+LA-LD     5.780
+LB-LC     5.780
+LA-LB     9.060
 ========  ============
 
-The plan of 24 sites is missed by three sites, and the extracted delays are
-1.36 to 1.96 times those of sg13g2_dlhq_1, against a goal of 1.5. Both stand
-on signoff/pending (project:assembler:latch_sites and
-project:latch_speed:rh_dlhq_1). The delays before and after the redraw are
-listed below, from the characterisation runs of ``make`` on the change that
-added the characteriser (32 sites) and on the change that redrew the latch
-(27 sites), at an input slew of 96.6 ps and a load of 23.4 fF.
+The delays of the three layouts of the latch are listed below, from the
+characterisation runs of ``make`` on the changes that added the characteriser
+(32 sites, 22 devices), redrew the latch with the dense assembler (27 sites,
+22 devices) and drew the faster schematic (34 sites, 29 devices), at an input
+slew of 96.6 ps and a load of 23.4 fF. The goal is 1.5 times the delays of
+sg13g2_dlhq_1 (415, 369, 376 and 378 ps at tt, 626, 560, 566 and 578 ps at
+ss).
 
-===================  ============  ============  ============  ============
-arc                  32 sites, tt  27 sites, tt  32 sites, ss  27 sites, ss
-===================  ============  ============  ============  ============
-D to Q rise (ps)     381.7         375.3         605.5         589.3
-D to Q fall (ps)     506.4         473.5         786.8         731.5
-GATE to Q rise (ps)  407.4         426.1         648.8         674.6
-GATE to Q fall (ps)  459.5         452.1         738.1         726.1
-===================  ============  ============  ============  ============
+===================  =======  =======  =======  =======  =======  =======
+arc                  32, tt   27, tt   34, tt   32, ss   27, ss   34, ss
+===================  =======  =======  =======  =======  =======  =======
+D to Q rise (ps)     381.7    375.3    300.8    605.5    589.3    472.5
+D to Q fall (ps)     506.4    473.5    325.6    786.8    731.5    504.4
+GATE to Q rise (ps)  407.4    426.1    357.3    648.8    674.6    556.4
+GATE to Q fall (ps)  459.5    452.1    392.2    738.1    726.1    613.2
+===================  =======  =======  =======  =======  =======  =======
 
-The latch has no reset and powers up in an unknown state, so its function is
+GATE to Q falling still misses the goal by 15 ps at tt and 37 ps at ss,
+because its clock wiring runs beside storage-node wiring on Metal3, and the
+cell misses its plan of 24 sites by ten. Both stand on signoff/pending
+(project:latch_speed:rh_dlhq_1 and project:assembler:latch_sites). The
+latch has no reset and powers up in an unknown state, so its function is
 judged after the first write.
 
 Figure 1 shows the drawn latch, with VSS at the bottom and the n row above it.
@@ -190,7 +204,7 @@ build/gds/rh_dlhq_1.gds with the kit's layer colours.
 
 .. figure:: img/rh_dlhq_1.png
 
-   Figure 1. rh_dlhq_1, 27 sites
+   Figure 1. rh_dlhq_1, 34 sites
 
 5.2 rh_dfrbpq_1
 ---------------

@@ -7,38 +7,40 @@ MACRO rh_dlhq_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rh_dlhq_1 0 0 ;
-  SIZE 12.960 BY 3.780 ;
+  SIZE 16.320 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2288 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.4524 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 10.030 1.450 12.470 1.660 ;
+        RECT 14.850 1.450 16.060 1.660 ;
+        RECT 5.635 1.255 6.165 1.465 ;
+        RECT 8.920 1.555 9.450 1.765 ;
     END
   END D
   PIN GATE
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0936 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1807 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.560 1.840 12.470 2.050 ;
+        RECT 14.180 1.840 16.060 2.050 ;
     END
   END GATE
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.7106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 10.850 2.230 12.470 2.440 ;
-        RECT 5.035 0.660 5.325 1.210 ;
-        RECT 5.035 2.675 5.325 3.225 ;
+        RECT 12.705 0.665 12.995 1.215 ;
+        RECT 12.705 2.675 12.995 3.225 ;
+        RECT 14.850 2.230 16.060 2.440 ;
     END
   END Q
   PIN VDD
@@ -47,7 +49,7 @@ MACRO rh_dlhq_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 12.960 4.000 ;
+        RECT 0.000 3.560 16.320 4.000 ;
     END
   END VDD
   PIN VSS
@@ -56,87 +58,118 @@ MACRO rh_dlhq_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 12.960 0.220 ;
+        RECT 0.000 -0.220 16.320 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.115 0.220 0.405 0.820 ;
-      RECT 0.115 2.675 0.645 2.885 ;
+      RECT 0.115 2.675 0.800 2.885 ;
       RECT 0.115 3.070 0.405 3.560 ;
-      RECT 0.370 1.840 6.675 2.050 ;
-      RECT 0.625 0.505 0.915 0.820 ;
-      RECT 0.625 3.065 0.915 3.380 ;
-      RECT 0.880 1.450 9.810 1.660 ;
-      RECT 1.155 0.505 1.445 0.820 ;
-      RECT 1.155 2.920 1.445 3.235 ;
-      RECT 1.450 2.375 1.980 2.585 ;
-      RECT 1.690 0.220 1.980 1.215 ;
-      RECT 1.690 2.920 1.980 3.560 ;
-      RECT 10.285 0.220 10.575 1.160 ;
-      RECT 10.285 2.675 10.575 3.225 ;
-      RECT 10.795 2.675 11.085 3.560 ;
-      RECT 11.305 0.505 11.595 0.820 ;
-      RECT 11.305 3.010 11.595 3.325 ;
-      RECT 11.815 0.220 12.105 0.820 ;
-      RECT 11.815 3.010 12.105 3.560 ;
-      RECT 2.995 0.505 3.285 0.820 ;
-      RECT 3.505 0.505 3.795 0.820 ;
-      RECT 3.505 3.065 3.795 3.380 ;
-      RECT 3.775 1.005 4.305 1.215 ;
-      RECT 4.015 0.220 4.305 0.820 ;
-      RECT 4.015 3.070 4.305 3.560 ;
-      RECT 4.525 0.220 4.815 1.210 ;
-      RECT 4.525 2.675 4.815 3.560 ;
-      RECT 5.875 0.505 6.165 0.820 ;
-      RECT 6.385 0.505 6.675 0.820 ;
-      RECT 6.385 3.065 6.675 3.380 ;
-      RECT 6.655 1.005 7.185 1.215 ;
-      RECT 6.655 2.675 7.185 2.885 ;
-      RECT 6.895 0.220 7.185 0.820 ;
-      RECT 6.895 3.070 7.185 3.560 ;
-      RECT 7.405 0.220 7.695 0.945 ;
-      RECT 7.405 2.135 7.935 2.345 ;
-      RECT 7.405 2.675 7.695 3.560 ;
-      RECT 7.915 0.630 8.205 0.945 ;
-      RECT 7.915 2.675 8.205 3.225 ;
-      RECT 8.755 0.220 9.045 0.820 ;
-      RECT 8.755 1.005 9.285 1.215 ;
-      RECT 9.265 0.505 9.555 0.820 ;
-      RECT 9.265 3.065 9.555 3.380 ;
-      RECT 9.535 2.675 10.065 2.885 ;
-      RECT 9.775 0.505 10.065 0.820 ;
-      RECT 9.775 3.070 10.065 3.560 ;
+      RECT 0.270 0.220 0.560 0.820 ;
+      RECT 0.455 1.005 0.885 1.215 ;
+      RECT 0.980 0.505 1.270 0.820 ;
+      RECT 0.980 3.065 1.270 3.380 ;
+      RECT 1.365 1.005 1.795 1.215 ;
+      RECT 1.365 2.375 1.795 2.585 ;
+      RECT 1.890 0.505 2.180 0.820 ;
+      RECT 1.890 2.920 2.180 3.235 ;
+      RECT 10.295 1.005 10.725 1.215 ;
+      RECT 10.295 2.375 10.725 2.585 ;
+      RECT 10.820 0.505 11.110 0.820 ;
+      RECT 10.820 3.065 11.110 3.380 ;
+      RECT 11.205 1.005 11.635 1.215 ;
+      RECT 11.290 2.675 11.975 2.885 ;
+      RECT 11.530 0.220 11.820 0.820 ;
+      RECT 11.685 3.070 11.975 3.560 ;
+      RECT 12.195 0.220 12.485 1.215 ;
+      RECT 12.195 1.555 12.725 1.765 ;
+      RECT 12.195 2.675 12.485 3.560 ;
+      RECT 13.215 0.630 13.505 0.945 ;
+      RECT 13.215 2.675 13.505 3.225 ;
+      RECT 13.685 1.255 14.215 1.465 ;
+      RECT 13.925 0.220 14.215 0.945 ;
+      RECT 13.925 2.675 14.215 3.560 ;
+      RECT 14.435 0.630 14.725 0.945 ;
+      RECT 14.435 2.675 14.725 3.225 ;
+      RECT 2.360 1.555 3.170 1.765 ;
+      RECT 2.600 2.675 2.890 3.560 ;
+      RECT 2.620 0.220 2.910 1.215 ;
+      RECT 3.350 0.505 3.640 0.820 ;
+      RECT 3.350 2.920 3.640 3.235 ;
+      RECT 3.735 1.005 4.165 1.215 ;
+      RECT 3.735 2.375 4.165 2.585 ;
+      RECT 4.260 0.505 4.550 0.820 ;
+      RECT 4.260 3.065 4.550 3.380 ;
+      RECT 4.730 1.005 5.260 1.215 ;
+      RECT 4.730 2.675 5.415 2.885 ;
+      RECT 4.970 0.220 5.260 0.820 ;
+      RECT 5.125 3.070 5.415 3.560 ;
+      RECT 5.635 0.220 5.925 0.945 ;
+      RECT 5.635 2.675 5.925 3.560 ;
+      RECT 6.145 0.630 6.435 0.945 ;
+      RECT 6.145 2.675 6.435 3.225 ;
+      RECT 6.675 2.675 7.360 2.885 ;
+      RECT 6.675 3.070 6.965 3.560 ;
+      RECT 6.830 0.220 7.120 0.820 ;
+      RECT 6.830 1.005 7.360 1.215 ;
+      RECT 7.540 0.505 7.830 0.820 ;
+      RECT 7.540 3.065 7.830 3.380 ;
+      RECT 7.925 1.005 8.355 1.215 ;
+      RECT 7.925 2.375 8.355 2.585 ;
+      RECT 8.450 0.505 8.740 0.820 ;
+      RECT 8.450 2.920 8.740 3.235 ;
+      RECT 9.160 0.220 9.450 1.215 ;
+      RECT 9.160 2.675 9.450 3.560 ;
+      RECT 9.910 0.505 10.200 0.820 ;
+      RECT 9.910 2.920 10.200 3.235 ;
     LAYER Metal2 ;
-      POLYGON 11.305 0.355 11.305 0.555 11.350 0.555 11.350 3.260 11.550 3.260 11.550 0.555 11.595 0.555 11.595 0.355 ;
-      POLYGON 7.405 0.355 7.405 0.555 7.450 0.555 7.450 2.385 7.650 2.385 7.650 0.555 7.695 0.555 7.695 0.355 ;
-      RECT 0.160 1.950 0.360 2.925 ;
-      RECT 0.670 0.570 0.870 3.320 ;
-      RECT 1.200 0.570 1.400 3.170 ;
-      RECT 1.735 0.720 1.935 2.625 ;
-      RECT 10.330 0.720 10.530 3.265 ;
-      RECT 10.895 2.190 11.095 2.910 ;
-      RECT 3.040 0.570 3.240 1.830 ;
-      RECT 3.550 0.570 3.750 3.320 ;
-      RECT 4.060 0.965 4.260 2.240 ;
-      RECT 5.080 0.620 5.280 3.265 ;
-      RECT 5.920 0.355 6.120 1.075 ;
-      RECT 6.430 0.570 6.630 3.320 ;
-      RECT 6.940 0.965 7.140 1.830 ;
-      RECT 6.940 2.635 7.140 3.355 ;
-      RECT 7.960 0.695 8.160 3.265 ;
-      RECT 8.800 0.965 9.000 3.060 ;
-      RECT 9.310 0.570 9.510 3.320 ;
-      RECT 9.820 0.355 10.020 1.075 ;
-      RECT 9.820 1.540 10.020 2.925 ;
+      POLYGON 0.980 0.355 0.980 0.555 1.025 0.555 1.025 3.320 1.225 3.320 1.225 0.555 1.270 0.555 1.270 0.355 ;
+      POLYGON 11.320 0.965 11.320 3.225 11.275 3.225 11.275 3.425 11.565 3.425 11.565 3.225 11.520 3.225 11.520 0.965 ;
+      POLYGON 11.685 0.355 11.685 0.555 11.730 0.555 11.730 2.925 11.930 2.925 11.930 0.555 11.975 0.555 11.975 0.355 ;
+      POLYGON 4.305 0.570 4.305 3.225 4.260 3.225 4.260 3.425 4.550 3.425 4.550 3.225 4.505 3.225 4.505 0.570 ;
+      POLYGON 6.720 2.635 6.720 3.225 6.675 3.225 6.675 3.425 6.965 3.425 6.965 3.225 6.920 3.225 6.920 2.635 ;
+      POLYGON 6.830 0.355 6.830 0.555 6.875 0.555 6.875 1.255 7.075 1.255 7.075 0.555 7.120 0.555 7.120 0.355 ;
+      RECT 0.160 1.540 0.360 2.925 ;
+      RECT 0.570 0.965 0.770 3.060 ;
+      RECT 1.480 0.535 1.680 1.255 ;
+      RECT 1.480 1.950 1.680 2.670 ;
+      RECT 1.935 0.570 2.135 3.170 ;
+      RECT 10.410 0.535 10.610 1.255 ;
+      RECT 10.410 1.950 10.610 2.670 ;
+      RECT 10.865 0.570 11.065 3.320 ;
+      RECT 12.240 1.515 12.440 3.060 ;
+      RECT 12.750 0.625 12.950 3.265 ;
+      RECT 13.260 0.695 13.460 3.265 ;
+      RECT 13.970 1.215 14.170 2.240 ;
+      RECT 14.480 0.695 14.680 3.265 ;
+      RECT 14.895 0.980 15.095 1.700 ;
+      RECT 14.895 2.190 15.095 2.910 ;
+      RECT 2.665 1.515 2.865 2.650 ;
+      RECT 3.395 0.570 3.595 3.170 ;
+      RECT 3.850 0.535 4.050 1.255 ;
+      RECT 3.850 1.950 4.050 2.670 ;
+      RECT 5.015 0.965 5.215 1.830 ;
+      RECT 5.170 2.635 5.370 3.355 ;
+      RECT 5.680 0.785 5.880 1.505 ;
+      RECT 6.190 0.695 6.390 3.265 ;
+      RECT 7.585 0.570 7.785 3.320 ;
+      RECT 8.040 0.535 8.240 1.255 ;
+      RECT 8.040 1.950 8.240 2.670 ;
+      RECT 8.495 0.570 8.695 3.170 ;
+      RECT 9.205 1.085 9.405 1.805 ;
+      RECT 9.955 0.570 10.155 3.170 ;
     LAYER Metal3 ;
-      RECT 0.115 1.995 9.555 2.195 ;
-      RECT 0.625 2.815 9.045 3.015 ;
-      RECT 1.155 1.585 3.285 1.785 ;
-      RECT 1.690 0.765 10.575 0.965 ;
-      RECT 3.505 1.585 10.065 1.785 ;
-      RECT 5.035 2.405 11.140 2.605 ;
-      RECT 7.405 0.355 11.595 0.555 ;
+      RECT 0.115 1.585 7.830 1.785 ;
+      RECT 0.525 2.815 12.485 3.015 ;
+      RECT 0.980 0.355 11.975 0.555 ;
+      RECT 1.435 0.765 13.505 0.965 ;
+      RECT 1.435 1.995 14.725 2.195 ;
+      RECT 1.890 1.175 3.640 1.375 ;
+      RECT 12.705 2.405 15.140 2.605 ;
+      RECT 2.620 2.405 6.435 2.605 ;
+      RECT 4.260 3.225 11.565 3.425 ;
+      RECT 5.635 1.175 15.140 1.375 ;
+      RECT 8.450 1.585 10.200 1.785 ;
   END
 END rh_dlhq_1
 

@@ -61,39 +61,39 @@ library (rhcells_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
   }
   cell (rh_dlhq_1) {
-    area : 48.9888;
+    area : 61.6896;
     cell_footprint : "rh_dlhq";
-    cell_leakage_power : 1487.09;
+    cell_leakage_power : 2612.93;
     leakage_power () {
-      value : 1525.71;
+      value : 2294.06;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 1330.09;
+      value : 2818.02;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
-      value : 1386.32;
+      value : 2297.22;
       when : "!D&GATE&!Q";
     }
     leakage_power () {
-      value : 1933.63;
+      value : 3592.73;
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 1443.08;
+      value : 2336.21;
       when : "D&!GATE&Q";
     }
     leakage_power () {
-      value : 1303.69;
+      value : 2339.37;
       when : "D&GATE&Q";
     }
     pin (D) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00323592;
-      rise_capacitance : 0.00323592;
-      fall_capacitance : 0.00323547;
+      capacitance : 0.0107694;
+      rise_capacitance : 0.0107688;
+      fall_capacitance : 0.0107694;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -101,18 +101,18 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.25, 0.03467, -0.31665", \
-            "0.48298, 0.280775, -0.08367", \
-            "1.4449, 1.25207, 0.947625" \
+            "0.153125, -0.065735, -0.476175", \
+            "0.368455, 0.157095, -0.27022", \
+            "0.944775, 0.79904, 0.656725" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.34375, 0.16019, -0.04905", \
-            "0.61909, 0.43553, 0.21879", \
-            "1.79545, 1.60814, 1.35671" \
+            "0.246875, 0.211575, 0.385375", \
+            "0.426905, 0.34848, 0.37603", \
+            "0.667025, 0.489225, 0.261775" \
           );
         }
       }
@@ -123,18 +123,18 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.15, 0.07239, 0.42195", \
-            "-0.38298, -0.173715, 0.17772", \
-            "-1.3224, -1.13563, -0.8367" \
+            "-0.09375, 0.13217, 0.55585", \
+            "-0.32673, -0.106435, 0.317245", \
+            "-0.92115, -0.77023, -0.453425" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.2875, -0.11453, 0.11235", \
-            "-0.58402, -0.40355, -0.18417", \
-            "-1.78322, -1.59525, -1.34212" \
+            "-0.10625, 0.02436, 0.2468", \
+            "-0.31099, -0.163505, 0.062685", \
+            "-0.64995, -0.47434, -0.216275" \
           );
         }
       }
@@ -142,13 +142,13 @@ library (rhcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00713487, 0.0069619, 0.00694641, 0.00795511, 0.00972682" \
+            "0.0107274, 0.0103009, 0.01036, 0.0126337, 0.0164767" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00909099, 0.00889693, 0.00887724, 0.00984398, 0.0115845" \
+            "0.0176665, 0.0172177, 0.0173123, 0.0195462, 0.0233974" \
           );
         }
       }
@@ -157,16 +157,16 @@ library (rhcells_slow_1p08V_125C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00197959;
-      rise_capacitance : 0.00197959;
-      fall_capacitance : 0.00175569;
+      capacitance : 0.00329075;
+      rise_capacitance : 0.00329075;
+      fall_capacitance : 0.00296936;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.340625, 0.48738, 1.08738" \
+            "0.34375, 0.59791, 1.32205" \
           );
         }
       }
@@ -174,13 +174,13 @@ library (rhcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00711182, 0.00703777, 0.00694512, 0.00721708, 0.00780627" \
+            "0.01778, 0.0176414, 0.0175375, 0.0181006, 0.0192764" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0079979, 0.0079197, 0.00783455, 0.0080966, 0.00867561" \
+            "0.017473, 0.0173384, 0.0172514, 0.0177652, 0.018871" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.412032, 0.552898, 0.736426, 1.23366, 1.75134", \
-            "0.448412, 0.589276, 0.772804, 1.27004, 1.78773", \
-            "0.557441, 0.698109, 0.881551, 1.3788, 1.89652", \
-            "1.0226, 1.16279, 1.3456, 1.84273, 2.3606", \
-            "1.61048, 1.75987, 1.9431, 2.43958, 2.95732" \
+            "0.326144, 0.436432, 0.599859, 1.05049, 1.51957", \
+            "0.362229, 0.472459, 0.635886, 1.08655, 1.55564", \
+            "0.471372, 0.580983, 0.744286, 1.19502, 1.66416", \
+            "0.815247, 0.921342, 1.08462, 1.53533, 2.00455", \
+            "1.12082, 1.22744, 1.3908, 1.84172, 2.31106" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0953832, 0.210308, 0.441882, 1.14702, 1.88807", \
-            "0.0954035, 0.210225, 0.4419, 1.14702, 1.88807", \
-            "0.0952991, 0.21023, 0.441855, 1.14701, 1.88808", \
-            "0.0981328, 0.210493, 0.44193, 1.14702, 1.88808", \
-            "0.110054, 0.21889, 0.443814, 1.14709, 1.88808" \
+            "0.0708746, 0.167516, 0.390117, 1.03355, 1.70523", \
+            "0.0708179, 0.167482, 0.39011, 1.03354, 1.70523", \
+            "0.0694817, 0.167241, 0.390145, 1.03356, 1.70523", \
+            "0.0608224, 0.165614, 0.390094, 1.03355, 1.70523", \
+            "0.0610363, 0.166148, 0.390418, 1.03403, 1.70557" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.579258, 0.691654, 0.850068, 1.27392, 1.7137", \
-            "0.619053, 0.731468, 0.889876, 1.31372, 1.75356", \
-            "0.757501, 0.869912, 1.02823, 1.45206, 1.89207", \
-            "1.33979, 1.45218, 1.6103, 2.03394, 2.47415", \
-            "2.07527, 2.18765, 2.34572, 2.76917, 3.20936" \
+            "0.373996, 0.469313, 0.604144, 0.967363, 1.34487", \
+            "0.409067, 0.504369, 0.639203, 1.00243, 1.37996", \
+            "0.513026, 0.608326, 0.74314, 1.10638, 1.48395", \
+            "0.804604, 0.901512, 1.03712, 1.40054, 1.77816", \
+            "1.03544, 1.13572, 1.2725, 1.63655, 2.01471" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0766159, 0.173396, 0.363633, 0.92454, 1.51488", \
-            "0.0764546, 0.173356, 0.363691, 0.924532, 1.51487", \
-            "0.0766013, 0.173415, 0.363671, 0.92454, 1.51488", \
-            "0.0764188, 0.173388, 0.363704, 0.924542, 1.51488", \
-            "0.0766865, 0.173392, 0.36372, 0.924547, 1.51488" \
+            "0.0539988, 0.136325, 0.301111, 0.783115, 1.28916", \
+            "0.0539886, 0.136327, 0.301129, 0.783148, 1.28919", \
+            "0.0538585, 0.136294, 0.301156, 0.783148, 1.28919", \
+            "0.054436, 0.137836, 0.302237, 0.783367, 1.28919", \
+            "0.0577418, 0.141112, 0.304035, 0.784806, 1.29042" \
           );
         }
       }
@@ -247,44 +247,44 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.502032, 0.63766, 0.820136, 1.31691, 1.8345", \
-            "0.53898, 0.674613, 0.85711, 1.35387, 1.87143", \
-            "0.643871, 0.779524, 0.96202, 1.45878, 1.97628", \
-            "0.904931, 1.04067, 1.22318, 1.72002, 2.23753", \
-            "1.11749, 1.25337, 1.4358, 1.93246, 2.44995" \
+            "0.41472, 0.519751, 0.68261, 1.1334, 1.60273", \
+            "0.451371, 0.556409, 0.719307, 1.17012, 1.63942", \
+            "0.560808, 0.665873, 0.828686, 1.27953, 1.74881", \
+            "0.861311, 0.967037, 1.12969, 1.58035, 2.04969", \
+            "1.1091, 1.2154, 1.37814, 1.82836, 2.29751" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0902652, 0.205639, 0.440725, 1.147, 1.88808", \
-            "0.0903041, 0.205633, 0.440704, 1.147, 1.88808", \
-            "0.0903004, 0.205635, 0.440695, 1.14699, 1.88808", \
-            "0.0904056, 0.205778, 0.44077, 1.147, 1.88807", \
-            "0.0903835, 0.205874, 0.440575, 1.14669, 1.88787" \
+            "0.0602375, 0.16503, 0.389831, 1.03355, 1.70524", \
+            "0.0604834, 0.165019, 0.389823, 1.03352, 1.70522", \
+            "0.0604729, 0.165086, 0.389802, 1.03354, 1.70523", \
+            "0.0618724, 0.165116, 0.389775, 1.03353, 1.70523", \
+            "0.0622094, 0.165398, 0.38966, 1.03313, 1.70494" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.576525, 0.689108, 0.847605, 1.27151, 1.71149", \
-            "0.613516, 0.726058, 0.884499, 1.30837, 1.7484", \
-            "0.718782, 0.831295, 0.989681, 1.41343, 1.85352", \
-            "0.980849, 1.0934, 1.25174, 1.67522, 2.11527", \
-            "1.1907, 1.30327, 1.46165, 1.8852, 2.32525" \
+            "0.481039, 0.576782, 0.712043, 1.07524, 1.45262", \
+            "0.517476, 0.613244, 0.748499, 1.11173, 1.48914", \
+            "0.625639, 0.721437, 0.8567, 1.21999, 1.59745", \
+            "0.928093, 1.02386, 1.15918, 1.52256, 1.90009", \
+            "1.18135, 1.27722, 1.41265, 1.77629, 2.154" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0763665, 0.173289, 0.363579, 0.92453, 1.51488", \
-            "0.0765114, 0.173291, 0.363616, 0.924537, 1.51488", \
-            "0.0765182, 0.173265, 0.36361, 0.92454, 1.51488", \
-            "0.0764277, 0.173228, 0.363595, 0.924532, 1.51488", \
-            "0.076311, 0.173296, 0.363709, 0.924777, 1.51505" \
+            "0.0543782, 0.13627, 0.301106, 0.783152, 1.28918", \
+            "0.0544662, 0.136237, 0.301124, 0.78311, 1.28917", \
+            "0.0543608, 0.136242, 0.301103, 0.783127, 1.28917", \
+            "0.0541868, 0.136408, 0.301165, 0.783118, 1.28916", \
+            "0.0542635, 0.136657, 0.301402, 0.783462, 1.28939" \
           );
         }
       }
@@ -294,22 +294,22 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0401079, 0.0403504, 0.0405778, 0.0407832, 0.0401991", \
-            "0.039933, 0.0401751, 0.0404037, 0.0406091, 0.0400398", \
-            "0.0407332, 0.0409743, 0.0411937, 0.0414025, 0.0408809", \
-            "0.0545383, 0.0546732, 0.0548115, 0.0550065, 0.0546474", \
-            "0.0755612, 0.075581, 0.0756571, 0.0757951, 0.0755856" \
+            "0.0347555, 0.0347636, 0.0348721, 0.0349605, 0.0347726", \
+            "0.0344594, 0.0344596, 0.0345671, 0.0346609, 0.0344798", \
+            "0.0367926, 0.0367952, 0.0368795, 0.036983, 0.036827", \
+            "0.048986, 0.0490137, 0.0490745, 0.0491641, 0.0490928", \
+            "0.0623305, 0.0623614, 0.0624228, 0.0625038, 0.0624986" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0509131, 0.0507252, 0.0506924, 0.05075, 0.0502766", \
-            "0.0514185, 0.0512294, 0.0511946, 0.0512515, 0.0507963", \
-            "0.0558202, 0.0556318, 0.0555842, 0.0556385, 0.0552323", \
-            "0.0787903, 0.0785956, 0.0785143, 0.0785385, 0.0782457", \
-            "0.10779, 0.107593, 0.107502, 0.107494, 0.1073" \
+            "0.0569899, 0.0570896, 0.0571865, 0.057256, 0.0571041", \
+            "0.0569659, 0.057062, 0.0571585, 0.0572293, 0.0570844", \
+            "0.0595168, 0.0596215, 0.0597144, 0.0597864, 0.0596596", \
+            "0.0687191, 0.0688424, 0.0689381, 0.0690133, 0.0689479", \
+            "0.0774435, 0.0775591, 0.0776592, 0.0777399, 0.0777284" \
           );
         }
       }
@@ -319,22 +319,22 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0426441, 0.0429922, 0.0431838, 0.0433032, 0.0426232", \
-            "0.042575, 0.0429224, 0.0431157, 0.0432351, 0.0425664", \
-            "0.0424979, 0.0428456, 0.0430368, 0.0431559, 0.0425318", \
-            "0.0430783, 0.0434213, 0.0436037, 0.0437359, 0.0433839", \
-            "0.0444015, 0.0447577, 0.0449341, 0.0450688, 0.0449514" \
+            "0.039227, 0.0392714, 0.0393191, 0.0394147, 0.0392272", \
+            "0.039088, 0.0391318, 0.039186, 0.0392847, 0.039099", \
+            "0.0393991, 0.0394468, 0.0394928, 0.0395946, 0.0394252", \
+            "0.0432179, 0.0432922, 0.0433278, 0.0434028, 0.0433298", \
+            "0.0470055, 0.0471244, 0.0471746, 0.0472182, 0.0472114" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.040211, 0.0400247, 0.0399616, 0.0400115, 0.039464", \
-            "0.0401284, 0.0399404, 0.0398696, 0.039913, 0.0393841", \
-            "0.040059, 0.0398703, 0.0397909, 0.0398132, 0.0393306", \
-            "0.0407074, 0.0405286, 0.0404471, 0.040427, 0.0401373", \
-            "0.0418552, 0.0416717, 0.0415834, 0.0415516, 0.041432" \
+            "0.0531042, 0.0532925, 0.0535298, 0.0536839, 0.0535067", \
+            "0.0529609, 0.0531475, 0.0533836, 0.0535456, 0.0533782", \
+            "0.0530699, 0.0532508, 0.0534906, 0.0536655, 0.0535209", \
+            "0.0566997, 0.0568631, 0.0571092, 0.0573026, 0.0572428", \
+            "0.060913, 0.0610468, 0.0612808, 0.0614975, 0.0615093" \
           );
         }
       }

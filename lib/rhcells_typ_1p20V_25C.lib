@@ -61,39 +61,39 @@ library (rhcells_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
   }
   cell (rh_dlhq_1) {
-    area : 48.9888;
+    area : 61.6896;
     cell_footprint : "rh_dlhq";
-    cell_leakage_power : 287.935;
+    cell_leakage_power : 448.87;
     leakage_power () {
-      value : 308.99;
+      value : 425.311;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 290.984;
+      value : 534.38;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
-      value : 298.741;
+      value : 435.85;
       when : "!D&GATE&!Q";
     }
     leakage_power () {
-      value : 322.422;
+      value : 560.891;
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 258.36;
+      value : 363.126;
       when : "D&!GATE&Q";
     }
     leakage_power () {
-      value : 248.112;
+      value : 373.665;
       when : "D&GATE&Q";
     }
     pin (D) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00335602;
-      rise_capacitance : 0.0033492;
-      fall_capacitance : 0.00335602;
+      capacitance : 0.011;
+      rise_capacitance : 0.011;
+      fall_capacitance : 0.0109936;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -101,18 +101,18 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.14375, -0.02216, -0.2508", \
-            "0.38379, 0.227255, -0.012635", \
-            "1.25395, 1.11241, 0.920337" \
+            "0.09375, -0.07922, -0.3136", \
+            "0.2879, 0.12993, -0.147575", \
+            "0.712, 0.611217, 0.573712" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.2125, 0.08189, -0.05055", \
-            "0.50196, 0.3676, 0.22766", \
-            "1.6673, 1.52732, 1.36113" \
+            "0.153125, 0.146065, 0.320325", \
+            "0.266085, 0.218713, 0.224223", \
+            "0.462925, 0.319928, 0.160438" \
           );
         }
       }
@@ -123,18 +123,18 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.09375, 0.08275, 0.30875", \
-            "-0.32673, -0.16898, 0.070145", \
-            "-1.18365, -1.04465, -0.851462" \
+            "-0.05, 0.13356, 0.3953", \
+            "-0.26886, -0.094675, 0.185815", \
+            "-0.6943, -0.595115, -0.42525" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.18125, -0.05417, 0.08665", \
-            "-0.48483, -0.352125, -0.211305", \
-            "-1.66446, -1.52238, -1.35719" \
+            "-0.065625, 0.040275, 0.178875", \
+            "-0.220945, -0.103795, 0.042305", \
+            "-0.452225, -0.312575, -0.1421" \
           );
         }
       }
@@ -142,13 +142,13 @@ library (rhcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00879068, 0.00853669, 0.00889671, 0.0118455, 0.0165338" \
+            "0.0121069, 0.0118001, 0.0126634, 0.0191335, 0.0291716" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0112836, 0.0110049, 0.0114019, 0.0144769, 0.0192775" \
+            "0.0216582, 0.0213432, 0.0222171, 0.029064, 0.0394314" \
           );
         }
       }
@@ -157,16 +157,16 @@ library (rhcells_typ_1p20V_25C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00204678;
-      rise_capacitance : 0.00204678;
-      fall_capacitance : 0.00180266;
+      capacitance : 0.00338582;
+      rise_capacitance : 0.00338582;
+      fall_capacitance : 0.00305822;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.20625, 0.34907, 0.70907" \
+            "0.20625, 0.43923, 0.91365" \
           );
         }
       }
@@ -174,13 +174,13 @@ library (rhcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00847039, 0.00836186, 0.00838843, 0.00942857, 0.011205" \
+            "0.0221256, 0.0219731, 0.0220351, 0.0239229, 0.0272169" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0099054, 0.00977945, 0.00982792, 0.0108808, 0.0126542" \
+            "0.021594, 0.0214135, 0.0215137, 0.0234371, 0.026736" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.251719, 0.339545, 0.456017, 0.773502, 1.10391", \
-            "0.287444, 0.375257, 0.491721, 0.809213, 1.13962", \
-            "0.39388, 0.481373, 0.597695, 0.915226, 1.24569", \
-            "0.831374, 0.922324, 1.03827, 1.35537, 1.68587", \
-            "1.36153, 1.45771, 1.57385, 1.8905, 2.22087" \
+            "0.194447, 0.26503, 0.369206, 0.656417, 0.955378", \
+            "0.230262, 0.300772, 0.404919, 0.692173, 0.991149", \
+            "0.329492, 0.3986, 0.502657, 0.789941, 1.08898", \
+            "0.59542, 0.663255, 0.767355, 1.05476, 1.35383", \
+            "0.820273, 0.888924, 0.993081, 1.28044, 1.57958" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0605472, 0.132876, 0.284401, 0.741568, 1.22105", \
-            "0.0604012, 0.132835, 0.284397, 0.741565, 1.22105", \
-            "0.0604784, 0.13257, 0.284356, 0.741551, 1.22106", \
-            "0.0675539, 0.136338, 0.285043, 0.741576, 1.22106", \
-            "0.0746781, 0.141238, 0.286216, 0.741701, 1.22114" \
+            "0.0449879, 0.10823, 0.251902, 0.667706, 1.10199", \
+            "0.0447779, 0.108232, 0.251913, 0.6677, 1.10199", \
+            "0.0422355, 0.107405, 0.25185, 0.667737, 1.102", \
+            "0.0390228, 0.106878, 0.251962, 0.667929, 1.10214", \
+            "0.0403464, 0.107565, 0.252132, 0.668044, 1.10237" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.362975, 0.432336, 0.52807, 0.781747, 1.04492", \
-            "0.40414, 0.473487, 0.569209, 0.822884, 1.08606", \
-            "0.546733, 0.616129, 0.71177, 0.965425, 1.22862", \
-            "1.12438, 1.19379, 1.28931, 1.54279, 1.80599", \
-            "1.84497, 1.91433, 2.00984, 2.26318, 2.52633" \
+            "0.232505, 0.291376, 0.372903, 0.590686, 0.816951", \
+            "0.266809, 0.325635, 0.407162, 0.624954, 0.85122", \
+            "0.355801, 0.414786, 0.496306, 0.714103, 0.940362", \
+            "0.561074, 0.622335, 0.7049, 0.923249, 1.14979", \
+            "0.707026, 0.770945, 0.854586, 1.0731, 1.29963" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0483653, 0.106576, 0.220586, 0.557622, 0.913391", \
-            "0.0479182, 0.106566, 0.220528, 0.557613, 0.913404", \
-            "0.0479036, 0.10649, 0.220503, 0.557599, 0.913399", \
-            "0.0479291, 0.106525, 0.220546, 0.557608, 0.913391", \
-            "0.0482481, 0.106665, 0.220595, 0.557616, 0.913376" \
+            "0.0338797, 0.0838579, 0.182824, 0.473367, 0.779121", \
+            "0.0338731, 0.0838716, 0.182823, 0.473366, 0.779111", \
+            "0.033555, 0.0838833, 0.18289, 0.473369, 0.779125", \
+            "0.0352978, 0.0862446, 0.18442, 0.474302, 0.779741", \
+            "0.0376823, 0.0886863, 0.186014, 0.47467, 0.780264" \
           );
         }
       }
@@ -247,44 +247,44 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.306452, 0.390774, 0.506774, 0.823923, 1.15423", \
-            "0.341766, 0.426082, 0.54209, 0.85925, 1.18954", \
-            "0.424454, 0.50878, 0.624764, 0.941943, 1.27221", \
-            "0.594191, 0.678548, 0.79448, 1.11161, 1.44193", \
-            "0.722853, 0.807306, 0.92326, 1.24044, 1.57067" \
+            "0.254152, 0.321484, 0.425335, 0.712596, 1.01165", \
+            "0.289949, 0.357309, 0.461162, 0.74847, 1.04752", \
+            "0.385163, 0.452687, 0.556438, 0.84375, 1.14284", \
+            "0.595165, 0.663042, 0.766789, 1.05377, 1.3529", \
+            "0.760202, 0.828464, 0.932256, 1.21921, 1.51816" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0571105, 0.129881, 0.283828, 0.741557, 1.22106", \
-            "0.0571284, 0.129862, 0.283825, 0.741556, 1.22106", \
-            "0.0570255, 0.129973, 0.28384, 0.741561, 1.22105", \
-            "0.0568634, 0.130024, 0.283647, 0.741409, 1.22098", \
-            "0.0570628, 0.129942, 0.283769, 0.74129, 1.22071" \
+            "0.0392303, 0.106476, 0.251682, 0.667719, 1.10199", \
+            "0.0394163, 0.10645, 0.251665, 0.667735, 1.10201", \
+            "0.0397959, 0.10663, 0.25166, 0.66773, 1.10201", \
+            "0.0397092, 0.106641, 0.251537, 0.667506, 1.10188", \
+            "0.0405459, 0.106831, 0.251605, 0.667438, 1.10157" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.347217, 0.416763, 0.512547, 0.766247, 1.02942", \
-            "0.382565, 0.452089, 0.547842, 0.801506, 1.06469", \
-            "0.465747, 0.535299, 0.631033, 0.884603, 1.14777", \
-            "0.635003, 0.704513, 0.800229, 1.05374, 1.31681", \
-            "0.760317, 0.829843, 0.925524, 1.17898, 1.44207" \
+            "0.297308, 0.35653, 0.438322, 0.656173, 0.88234", \
+            "0.332973, 0.392158, 0.473931, 0.6918, 0.917991", \
+            "0.427102, 0.486262, 0.568051, 0.78593, 1.01214", \
+            "0.639925, 0.699145, 0.781014, 0.999021, 1.22527", \
+            "0.810002, 0.869443, 0.951423, 1.16949, 1.39579" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0478719, 0.106421, 0.220464, 0.557597, 0.913412", \
-            "0.047883, 0.106411, 0.220459, 0.557594, 0.913389", \
-            "0.0478649, 0.106424, 0.220486, 0.557604, 0.913392", \
-            "0.0483085, 0.106506, 0.220662, 0.557709, 0.913455", \
-            "0.048105, 0.106452, 0.220586, 0.55777, 0.913628" \
+            "0.0340417, 0.0838179, 0.182837, 0.473393, 0.779157", \
+            "0.0340053, 0.0837867, 0.182837, 0.473413, 0.779147", \
+            "0.0339585, 0.0837751, 0.182832, 0.473376, 0.77914", \
+            "0.0339679, 0.0839848, 0.183036, 0.473502, 0.779218", \
+            "0.0340374, 0.0843575, 0.183207, 0.47361, 0.77936" \
           );
         }
       }
@@ -294,22 +294,22 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0505222, 0.0507069, 0.0509837, 0.0512477, 0.051328", \
-            "0.0503922, 0.0505768, 0.0508526, 0.0511178, 0.0511995", \
-            "0.0545846, 0.0547502, 0.0549961, 0.0552697, 0.0553665", \
-            "0.0867575, 0.0866396, 0.086708, 0.0869, 0.0870204", \
-            "0.128855, 0.128557, 0.128539, 0.128633, 0.128725" \
+            "0.0428357, 0.0427872, 0.0429139, 0.0430231, 0.0430543", \
+            "0.0430408, 0.0429806, 0.0430984, 0.0432184, 0.0432532", \
+            "0.0492291, 0.0491963, 0.0492794, 0.049409, 0.0494608", \
+            "0.0730567, 0.0730355, 0.0731059, 0.0732115, 0.0732699", \
+            "0.098661, 0.0986195, 0.0986867, 0.0987863, 0.0988402" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0661763, 0.065908, 0.0658736, 0.0659539, 0.0659935", \
-            "0.0679966, 0.0677305, 0.0676896, 0.0677691, 0.0678101", \
-            "0.0791552, 0.0788785, 0.0788113, 0.0788823, 0.0789324", \
-            "0.129648, 0.129366, 0.129255, 0.129266, 0.12932", \
-            "0.191359, 0.19108, 0.190962, 0.190932, 0.190969" \
+            "0.0715962, 0.0717065, 0.0718265, 0.0719123, 0.0719365", \
+            "0.0723344, 0.0724506, 0.0725692, 0.0726568, 0.0726816", \
+            "0.0779965, 0.0781311, 0.0782457, 0.0783333, 0.0783591", \
+            "0.0938557, 0.0940008, 0.0941297, 0.0942267, 0.0942587", \
+            "0.110262, 0.110354, 0.110485, 0.110586, 0.11062" \
           );
         }
       }
@@ -319,22 +319,22 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0529542, 0.0532264, 0.0534913, 0.053631, 0.0536686", \
-            "0.0527937, 0.0530626, 0.0533307, 0.0534725, 0.0535043", \
-            "0.0528155, 0.0530751, 0.0533339, 0.0534819, 0.0535094", \
-            "0.0543808, 0.0546285, 0.0548918, 0.055059, 0.0551025", \
-            "0.0572121, 0.057448, 0.0577035, 0.0578683, 0.0579145" \
+            "0.0501805, 0.050275, 0.050337, 0.0504751, 0.0505352", \
+            "0.0500626, 0.0501564, 0.0502217, 0.0503758, 0.0504323", \
+            "0.0519711, 0.0520535, 0.0520927, 0.0522468, 0.0523145", \
+            "0.0591723, 0.0593287, 0.0593807, 0.0594989, 0.0595786", \
+            "0.0662991, 0.066512, 0.0665811, 0.0666687, 0.0667314" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0507545, 0.0505159, 0.0504633, 0.0505023, 0.0505404", \
-            "0.0505995, 0.0503564, 0.0502941, 0.0503216, 0.050363", \
-            "0.0507592, 0.0505223, 0.0504555, 0.0504502, 0.0504873", \
-            "0.0526214, 0.0523844, 0.0523033, 0.052244, 0.0522505", \
-            "0.055294, 0.0550553, 0.0549704, 0.0549045, 0.0548994" \
+            "0.0667567, 0.0669483, 0.0672046, 0.0674006, 0.0674473", \
+            "0.0665733, 0.0667561, 0.0670092, 0.0672125, 0.0672674", \
+            "0.0677691, 0.0679781, 0.0682394, 0.0684462, 0.0685116", \
+            "0.07469, 0.0748342, 0.075085, 0.0753029, 0.0753752", \
+            "0.082264, 0.0823812, 0.0826198, 0.0828731, 0.0829558" \
           );
         }
       }

@@ -13,7 +13,8 @@ from iterchain.layout.canvas import Canvas
 from iterchain.layout.devices import straps
 from iterchain.layout.pins import find_access, placement_offsets, run_length
 from iterchain.layout.placement import place
-from iterchain.layout.routing import Wiring, collect, requests, riser_boxes
+from iterchain.layout.routing import (Wiring, collect, metal1_blocks, metal3_blocks, preferred_tracks, requests,
+                                      riser_boxes)
 from iterchain.layout.rules import LayoutRuleError, check_layout, check_rail_band
 from iterchain.layout.tracks import Request, assign_tracks, channel, count_crossings, rail_band
 from iterchain.schematic import SchematicError, read_schematic
@@ -223,6 +224,14 @@ def test_pin_that_is_not_a_port_is_refused(kit):
         assemble(kit, CASES / "pin_not_port.py")
 
 
+def test_pin_run_at_the_cell_edge_keeps_its_net_inside_the_cell(kit):
+    # A long pin net tries Metal3 first, but a tap left of a run at x = 0
+    # would fall outside the cell, so the net stays on its Metal1 track
+    layout = assemble(kit, CASES / "pin_edge.py")
+    assert layout.tracks["A"] == ("Metal1", 1)
+    assert min(box.x0 for box in layout.canvas.on("Metal2")) >= 0
+
+
 def test_pin_run_over_its_own_riser_is_refused(kit):
     with pytest.raises(PlanError, match=r"pin_blocked: x = [0-9.]+ um: pin Y cannot have Metal1 track 2"):
         assemble(kit, CASES / "pin_blocked.py")
@@ -273,6 +282,23 @@ def test_nets_whose_spans_touch_never_share_a_track(kit):
 def test_nets_a_track_space_apart_may_share_a_track(kit):
     tracks = assigned(kit, [Request("A", 0, 1000), Request("B", 1000 + kit.nm("M1_b"), 2000)])
     assert tracks["A"] == tracks["B"]
+
+
+def test_rows_past_the_fixed_order_search_take_the_fewest_choices_first(kit):
+    # The fixed order spends a budget of 1000 tries without a result on these
+    # rows, and the search by fewest choices finishes within the same budget
+    plan = read_plan(CASES / "crowded.py")
+    placement = place(kit, plan, read_schematic(CASES / "crowded.spice", plan.cell))
+    chan, limits = channel(kit), row.row_limits(kit)
+    strap_list = straps(kit, limits, chan, placement)
+    nets = collect(kit, limits, chan, placement, strap_list)
+    wanted = requests(kit, chan, nets, plan.pins, run_length(kit))
+    wiring = Wiring(kit, chan, nets, plan.pins)
+    tracks = assign_tracks(plan.cell, wanted, len(chan.metal1), len(chan.metal3), kit.nm("M1_b"), kit.nm("Mn_b"),
+                           metal1_blocks(kit, chan, strap_list, plan.pins, run_length(kit)),
+                           metal3_blocks(kit, chan, plan.pins, run_length(kit)), preferred_tracks(chan, nets),
+                           wiring, budget=1000)
+    assert sorted(tracks) == sorted(request.net for request in wanted)
 
 
 # -----------------------------------------------------------------------------

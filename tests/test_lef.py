@@ -88,8 +88,8 @@ def test_build_reports_pin_without_direction(tmp_path, capsys):
 def test_input_gate_area_is_w_times_l_of_its_gates():
     layout = assemble(default_kit(), ROOT / "cells" / "rh_dlhq_1" / "rh_dlhq_1.py")
     block = pin_block(write_lef(layout), "D")
-    # MN3 and MP3, 0.64 um and 1.12 um wide, 0.13 um long
-    assert "ANTENNAGATEAREA 0.2288 LAYER Metal1 ;" in block
+    # MN3, MP3, MN6 and MP6, 0.85, 1.24, 0.55 and 0.84 um wide, 0.13 um long
+    assert "ANTENNAGATEAREA 0.4524 LAYER Metal1 ;" in block
     assert "ANTENNADIFFAREA" not in block
 
 

@@ -23,11 +23,11 @@ module rh_dlhq_1 (D, GATE, Q);
     assign Q = state;
 
     specify
-        (D => Q) = (0.375, 0.473);
-        (posedge GATE => (Q +: D)) = (0.426, 0.452);
-        $setuphold(negedge GATE, posedge D, 0.156, -0.103, notifier);
-        $setuphold(negedge GATE, negedge D, 0.237, -0.209, notifier);
-        $width(posedge GATE, 0.229, 0, notifier);
+        (D => Q) = (0.301, 0.326);
+        (posedge GATE => (Q +: D)) = (0.357, 0.392);
+        $setuphold(negedge GATE, posedge D, 0.097, -0.056, notifier);
+        $setuphold(negedge GATE, negedge D, 0.169, -0.073, notifier);
+        $width(posedge GATE, 0.243, 0, notifier);
     endspecify
 
 endmodule

@@ -285,8 +285,11 @@ class Wiring:
         step = self.kit.nm("Mn_a") + self.kit.nm("Mn_b")
         track = self.channel.metal1[run.track - 1]
         contacts = {strap.x for net in self.nets.values() for strap in net.straps}
+        half = self.kit.nm("Mn_a") // 2
         for index in range(TAP_TRIES):
             x = tap_x(self.kit, run) - index * step
+            if x - half < 0:
+                break
             if any(abs(x - other) < step for other in contacts):
                 continue
             risers = riser_boxes(self.kit, x, [track, y])

@@ -2,6 +2,7 @@
 # tracks.py          channel tracks, crossing count and track assignment
 # =============================================================================
 
+import random
 from dataclasses import dataclass
 
 from iterchain.layout import row
@@ -143,7 +144,7 @@ def metal3_fits(request, track, placed, blocks, spacing):
 
 
 def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, metal3_spacing,
-                  metal1_blocks=(), metal3_blocks=(), metal3_order=None, wiring=None, budget=200000):
+                  metal1_blocks=(), metal3_blocks=(), metal3_order=None, wiring=None, budget=20000):
     metal1, metal3 = {}, {}
     order = sorted(requests, key=lambda item: (not item.track, -item.urgent, item.low, -item.high, item.net))
     deepest = [-1, None]
@@ -162,10 +163,10 @@ def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, me
         for track in (metal3_order(request) if metal3_order else range(1, metal3_count + 1)):
             yield "Metal3", track
 
-    def fits(request, layer, track):
+    def fits(request, layer, track, placed=None):
         if layer == "Metal1":
-            return metal1_fits(request, track, metal1, metal1_blocks, metal1_spacing)
-        return metal3_fits(request, track, metal3, metal3_blocks, metal3_spacing)
+            return metal1_fits(request, track, metal1 if placed is None else placed, metal1_blocks, metal1_spacing)
+        return metal3_fits(request, track, metal3 if placed is None else placed, metal3_blocks, metal3_spacing)
 
     # depth-first over the nets, each trying Metal1 before Metal3, with the
     # wiring checked at every step
@@ -195,6 +196,8 @@ def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, me
 
     if not search(0):
         request = deepest[1]
+        if tries[0] > budget and wiring:
+            return assign_fewest_first(cell, requests, choices, fits, wiring, budget)
         if tries[0] > budget:
             raise PlanError(f"{cell}: track search stopped after {budget} tries, deepest at {request.net}")
         if request.track:
@@ -206,3 +209,80 @@ def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, me
     tracks = {request.net: ("Metal1", track) for request, track in metal1.items()}
     tracks.update({request.net: ("Metal3", track) for request, track in metal3.items()})
     return tracks
+
+
+# -----------------------------------------------------------------------------
+# Fewest choices first
+# -----------------------------------------------------------------------------
+
+# Nets further apart than this never meet in the wiring, so placing one leaves
+# the choices of the other as they were.
+REACH    = 1000
+RESTARTS = 40
+
+
+def assign_fewest_first(cell, requests, choices, fits, wiring, budget, restarts=RESTARTS):
+    # The plain search takes the nets in a fixed order and can spend its whole
+    # budget below an early mistake. Here every step takes the net with the
+    # fewest choices left, and a net left with none ends the branch at once.
+    # Each restart breaks ties in another seeded order and has a share of the
+    # budget, because a failed start rarely recovers deep in the tree.
+    placed = {"Metal1": {}, "Metal3": {}}
+
+    def extent(request):
+        return min(request.low, request.tap or request.low) - REACH, request.high + REACH
+
+    def options(request):
+        found = []
+        for layer, track in choices(request):
+            if not fits(request, layer, track, placed[layer]):
+                continue
+            mark = wiring.mark()
+            if wiring.place(request, layer, track):
+                found.append((layer, track))
+            wiring.undo(mark)
+        return found
+
+    def search(left, known, draw, tries, share):
+        if not left:
+            return True
+        tries[0] += 1
+        if tries[0] > share:
+            return False
+        request = min(left, key=lambda item: (len(known[item]), draw[item], item.net))
+        low, high = extent(request)
+        for layer, track in known[request]:
+            mark = wiring.mark()
+            wiring.place(request, layer, track)
+            placed[layer][request] = track
+            rest = [item for item in left if item is not request]
+            updated = dict(known)
+            for item in rest:
+                item_low, item_high = extent(item)
+                if item_low < high and low < item_high:
+                    updated[item] = options(item)
+            if all(updated[item] for item in rest) and search(rest, updated, draw, tries, share):
+                return True
+            del placed[layer][request]
+            wiring.undo(mark)
+        return False
+
+    known = {request: options(request) for request in requests}
+    stuck = sorted(request.net for request in requests if not known[request])
+    if stuck:
+        raise PlanError(f"{cell}: no Metal1 or Metal3 track leaves room for the pads and risers of "
+                        f"{' '.join(stuck)} (M1_b, Mn_b, Gat_b, Gat_d)")
+
+    share = max(1, budget // restarts)
+    for seed in range(restarts):
+        shuffle = random.Random(seed)
+        if seed:
+            draw = {request: shuffle.random() for request in requests}
+        else:
+            draw = {request: request.low - request.high for request in requests}
+        if search(list(requests), known, draw, [0], share):
+            tracks = {request.net: ("Metal1", track) for request, track in placed["Metal1"].items()}
+            tracks.update({request.net: ("Metal3", track) for request, track in placed["Metal3"].items()})
+            return tracks
+    raise PlanError(f"{cell}: no Metal1 or Metal3 track assignment found in {restarts} starts of "
+                    f"{share} tries (M1_b, Mn_b, Gat_b, Gat_d)")
