@@ -294,6 +294,14 @@ bracketed by eight bisection steps between 0 and 100 fC. The fix with separate
 inverters holds the 100 fC hit. Until the cells are built the case stays on
 ``project:review2:reset_node_hit``.
 
+The rh_dfrbpq_1 schematic takes the fix with two inverters. RST_A pulls MA and
+SA, RST_C pulls MC and SC, so each storage cell has its two pull-downs on
+separate inverters and a hit on either output disturbs one node of each cell.
+tests/test_dfrbpq_schematic.py hits both outputs with 100 fC, with CLK stopped
+high and low and with Q at 1 and 0, at tt and ss, and every case recovers. The
+extracted cell and its binding testbench do not exist yet, so the row stays
+open.
+
 2.2 Configuration register enable hold
 --------------------------------------
 

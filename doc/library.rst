@@ -215,18 +215,36 @@ is high the slave is written through four inverters, each fed from a
 different master node: SA from MB, SB from MC, SC from MD and SD from MA. The
 master nodes drive only gates, so the two cells never fight through a pass
 device, and a hit on one master node reaches only one slave node. Q is driven
-by an inverter from SB, so Q equals SA and the sampled D. The nodes of the two
-storage cells are interleaved in the row, each separated from its partners by
-circuitry of the other cell or by the clock and output buffers.
+by an inverter from SB, so Q equals SA and the sampled D. The draft plan puts
+the master left of the clock buffers and the slave right of them. The nodes of
+each storage cell are separated by the data and reset inverters, the write
+inverters and the output inverter, and are not interleaved with the nodes of
+the other cell, because the channel cannot carry both rings at once.
 
 While RESET_B is low, extra nMOS devices pull A and C of both storage cells
 low, which settles both at (0, 1, 0, 1) and gives Q = 0. The clock phases are
 merged with the reset, so the access devices of the transparent cell are held
-off while reset is asserted. Each reset pull-down has its own inverter from
-RESET_B, and the two inverters that serve one storage cell are placed at least
-2.5 um apart. A shared inverter must be avoided because one hit on its output
-pulls A and C low together and clears the register. The inverter outputs are
-added to the storage nodes in the binding single-hit testbench.
+off while reset is asserted. Two inverters of RESET_B drive the pull-downs.
+RST_A pulls MA and SA and also holds CLK_N low, and RST_C pulls MC and SC, so
+the two pull-downs of one storage cell never share an inverter. A hit on
+either inverter output pulls down one node of each storage cell, which both
+cells restore. The two inverters are placed at least 2.5 um apart, and their
+outputs are added to the storage nodes in the binding single-hit testbench.
+
+The schematic has 60 devices, sized for the dense row. Every nMOS whose gate
+pad drops to Metal3 is 0.74 um wide or less, and so is every pMOS, so no pad
+row reaches the middle Metal1 track, which carries CLK_N under the master and
+CLK_P under the slave. The output pMOS is 0.74 um wide for the same reason. The
+pull-ups of the NAND and of the reset inverters are 0.30 um wide, because they
+switch only while reset is asserted.
+
+The schematic testbench (tests/test_dfrbpq_schematic.py) captures D on 16
+rising edges at 200 MHz, clears Q with RESET_B low whether CLK is low, high
+or running, and recovers from 100 fC on every storage node and on both reset
+inverter outputs at both corners. The AC and BD pair hits flip it. The
+layout is not drawn yet. A 66-site plan places and passes the crossing
+count, but the track search finds no assignment that leaves room for every
+pad and riser (``project:assembler:tracks``).
 
 5.3 rh_sdfrbpq_1
 ----------------

@@ -10,11 +10,11 @@ from iterchain.kit import default_kit
 from iterchain.layout import row
 from iterchain.layout.assembler import PlanError, assemble, read_plan
 from iterchain.layout.canvas import Canvas
-from iterchain.layout.devices import straps
+from iterchain.layout.devices import Strap, straps
 from iterchain.layout.pins import find_access, placement_offsets, run_length
 from iterchain.layout.placement import place
-from iterchain.layout.routing import (Wiring, collect, metal1_blocks, metal3_blocks, preferred_tracks, requests,
-                                      riser_boxes)
+from iterchain.layout.routing import (Net, Pad, Wiring, collect, metal1_blocks, metal3_blocks, preferred_tracks,
+                                      requests, riser_boxes, spare_sites)
 from iterchain.layout.rules import LayoutRuleError, check_layout, check_rail_band
 from iterchain.layout.tracks import Request, assign_tracks, channel, count_crossings, rail_band
 from iterchain.schematic import SchematicError, read_schematic
@@ -299,6 +299,134 @@ def test_rows_past_the_fixed_order_search_take_the_fewest_choices_first(kit):
                            metal3_blocks(kit, chan, plan.pins, run_length(kit)), preferred_tracks(chan, nets),
                            wiring, budget=1000)
     assert sorted(tracks) == sorted(request.net for request in wanted)
+
+
+# -----------------------------------------------------------------------------
+# Tracks named by the plan
+# -----------------------------------------------------------------------------
+
+def test_net_takes_the_track_the_plan_names(kit):
+    assert assemble(kit, CASES / "chain.py").tracks["Y"] == ("Metal1", 2)
+    assert assemble(kit, CASES / "tracks_pinned.py").tracks["Y"] == ("Metal3", 5)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("tracks_unknown", r"tracks_unknown.py: TRACKS names VDD, which needs no track"),
+    ("tracks_garbled", r"tracks_garbled.py: track of 'Y' must be .*not \('Metal2', 1\)"),
+    ("tracks_range", r"tracks_range.py: Y asks for Metal3 track 9, which the channel lacks"),
+])
+def test_track_the_plan_cannot_have_names_the_file(kit, name, message):
+    with pytest.raises(PlanError, match=message):
+        assemble(kit, CASES / f"{name}.py")
+
+
+# -----------------------------------------------------------------------------
+# Pad sites
+# -----------------------------------------------------------------------------
+
+def boxed_pad(kit):
+    # gate at 1.000 um between two risers one contact pitch away
+    step = kit.nm("Gat_a") // 2 + kit.nm("Cnt_f") + kit.nm("Cnt_a") // 2
+    return Pad("N", 1000, "n", ["MN1"], y=1110), {"n": [1000 - step, 1000 + step], "p": []}, step
+
+
+def test_boxed_pad_takes_a_column_clear_of_risers(kit):
+    pad, risers, step = boxed_pad(kit)
+    assert spare_sites(kit, pad, risers, {"n": [1000], "p": []}) == [("n", 1000 + 3 * step), ("n", 1000 - 3 * step)]
+
+
+def test_boxed_pad_never_passes_another_gate_of_its_row(kit):
+    pad, risers, step = boxed_pad(kit)
+    gates = {"n": [1000, 1000 + 2 * step], "p": []}
+    assert spare_sites(kit, pad, risers, gates) == [("n", 1000 - 3 * step)]
+
+
+def test_spare_column_a_step_inside_the_riser_space_is_not_offered(kit):
+    pad, _, step = boxed_pad(kit)
+    pitch = kit.nm("Mn_a") + kit.nm("Mn_b")
+    risers = {"n": [1000 - step, 1000 + step, 1000 + 3 * step + pitch - kit.grid], "p": []}
+    assert spare_sites(kit, pad, risers, {"n": [1000], "p": []}) == [("n", 1000 - 3 * step)]
+
+
+def wiring_with_pad(kit, spare_x, straps_list=()):
+    chan = channel(kit)
+    pad = Pad("N", 1000, "n", ["MN1"], y=1110, spare=[("n", spare_x)])
+    wiring = Wiring(kit, chan, {"N": Net("N", pads=[pad])}, {}, straps_list)
+    wiring.metal2.append(("X", (900, 0, 1100, row.ROW_HEIGHT)))
+    return wiring, pad
+
+
+def test_spare_column_inside_the_span_is_used(kit):
+    wiring, pad = wiring_with_pad(kit, 1765)
+    assert wiring.place(Request("N", 800, 2000), "Metal3", 5)
+    assert wiring.sites[id(pad)][:2] == ("n", 1765)
+
+
+def test_spare_column_outside_the_span_is_not_used(kit):
+    wiring, _ = wiring_with_pad(kit, 1765)
+    assert not wiring.place(Request("N", 800, 1765), "Metal3", 5)
+
+
+def test_pad_keeps_m1_b_from_the_straps_of_other_nets(kit):
+    chan = channel(kit)
+    box = (900, 1005, 1100, 1215)
+    near = Strap("n", 1000, "X", 300, box[1] - kit.nm("M1_b") + kit.grid)
+    clear = Strap("n", 1000, "X", 300, box[1] - kit.nm("M1_b"))
+    assert not Wiring(kit, chan, {}, {}, [near]).clear([box], Wiring(kit, chan, {}, {}, [near]).metal1, "N",
+                                                       kit.nm("M1_b"))
+    assert Wiring(kit, chan, {}, {}, [clear]).clear([box], Wiring(kit, chan, {}, {}, [clear]).metal1, "N",
+                                                    kit.nm("M1_b"))
+
+
+def shared_pad_wiring(kit):
+    chan = channel(kit)
+    pad = Pad("N", 1000, "both", ["MN1", "MP1"], y=1110, y_p=2780, rails=[("n", 745), ("p", 745)])
+    return Wiring(kit, chan, {"N": Net("N", pads=[pad])}, {}), pad
+
+
+@pytest.mark.parametrize("variant, site", [(0, ("n", 745)), (1, ("p", 745)), (2, ("n", 1000))])
+def test_site_orders_of_a_shared_pad(kit, variant, site):
+    wiring, pad = shared_pad_wiring(kit)
+    assert wiring.variants("N") == [0, 1, 2]
+    assert wiring.place(Request("N", 500, 1500), "Metal3", 5, variant)
+    assert wiring.sites[id(pad)][:2] == site
+
+
+# -----------------------------------------------------------------------------
+# rh_dfrbpq_1 draft
+# -----------------------------------------------------------------------------
+
+FLOP = Path(__file__).parents[1] / "cells" / "rh_dfrbpq_1" / "rh_dfrbpq_1.spice"
+
+
+def draft_requests(kit):
+    plan = read_plan(CASES / "dfrbpq_draft.py")
+    placement = place(kit, plan, read_schematic(FLOP, "rh_dfrbpq_1"))
+    chan, limits, length = channel(kit), row.row_limits(kit), run_length(kit)
+    strap_list = straps(kit, limits, chan, placement)
+    nets = collect(kit, limits, chan, placement, strap_list)
+    wanted = requests(kit, chan, nets, plan.pins, length)
+    for request in wanted:
+        request.fixed = plan.tracks.get(request.net, ())
+    blocks = (metal1_blocks(kit, chan, strap_list, plan.pins, length), metal3_blocks(kit, chan, plan.pins, length))
+    return plan, placement, chan, nets, wanted, strap_list, blocks
+
+
+def test_flip_flop_draft_fits_its_area_and_the_crossing_count(kit):
+    plan, placement, chan, _, wanted, _, (blocks1, blocks3) = draft_requests(kit)
+    assert placement.width <= 67 * row.SITE_WIDTH
+    spans = {request.net: (request.low, request.high) for request in wanted}
+    count_crossings(plan.cell, spans, len(chan.metal1), len(chan.metal3), blocks1, blocks3)
+
+
+@pytest.mark.xfail(strict=True, raises=PlanError,
+                   reason="listed miss project:assembler:tracks, no track assignment leaves room for every pad")
+def test_flip_flop_draft_is_routed(kit):
+    plan, _, chan, nets, wanted, strap_list, (blocks1, blocks3) = draft_requests(kit)
+    wiring = Wiring(kit, chan, nets, plan.pins, strap_list)
+    wiring.keep_clear(plan.pins, run_length(kit))
+    assign_tracks(plan.cell, wanted, len(chan.metal1), len(chan.metal3), kit.nm("M1_b"), kit.nm("Mn_b"),
+                  blocks1, blocks3, preferred_tracks(chan, nets), wiring, budget=1000)
 
 
 # -----------------------------------------------------------------------------

@@ -22,7 +22,7 @@ CASES = ROOT / "tests" / "cases" / "dfrbpq_schematic"
 
 MASTER      = ("ma", "mb", "mc", "md")
 SLAVE       = ("sa", "sb", "sc", "sd")
-RESET_NETS  = {"rst_ma": MASTER, "rst_mc": MASTER, "rst_sa": SLAVE, "rst_sc": SLAVE}
+RESET_NETS  = ("rst_a", "rst_c")
 PAIRS       = (("ma", "mc"), ("mb", "md"), ("sa", "sc"), ("sb", "sd"))
 CYCLES      = 16
 MAX_DELAY   = 1.0e-9
@@ -93,14 +93,13 @@ def hit_cases():
             cases[f"{node}{stored}"] = ("high", stored, (node,), MASTER)
         for node in SLAVE:
             cases[f"{node}{stored}"] = ("low", stored, (node,), SLAVE)
-        for net, cell in RESET_NETS.items():
-            clock = "high" if cell is MASTER else "low"
-            cases[f"{net}{stored}"] = (clock, stored, (net,), cell)
+        # Each reset net pulls down one node of both storage cells, so it is
+        # hit with either cell holding and both cells are checked.
+        for net in RESET_NETS:
+            for clock in ("high", "low"):
+                cases[f"{net}_{clock}{stored}"] = (clock, stored, (net,), MASTER + SLAVE)
 
-    # The clock-gating net and the pairs are hit in one state only, to keep
-    # the deck short.
-    for clock in ("high", "low"):
-        cases[f"rst_{clock}1"] = (clock, 1, ("rst",), MASTER + SLAVE)
+    # The pairs are hit in one state only, to keep the deck short.
     for pair in PAIRS:
         clock = "high" if pair[0] in MASTER else "low"
         cell = MASTER if clock == "high" else SLAVE
@@ -224,7 +223,8 @@ def test_reset_pulldowns_have_own_inverters():
         assert len(pulldowns) == 1, (node, [device.name for device in pulldowns])
         gates[node] = pulldowns[0].gate
 
-    assert len(set(gates.values())) == 4, gates
+    assert gates["MA"] != gates["MC"], gates
+    assert gates["SA"] != gates["SC"], gates
     for net in gates.values():
         drivers = [device for device in devices if net in (device.drain, device.source)]
         assert {device.gate for device in drivers} == {"RESET_B"}, net

@@ -25,7 +25,7 @@ TOLERANCE   = 0.10
 HIT_CHARGE  = "100f"
 MAX_DELAY   = 0.5e-9
 NODES       = ("la", "lb", "lc", "ld")
-MEASUREMENT = re.compile(r"^([a-z_][a-z0-9_]*)\s+=\s+(\S+)", re.MULTILINE)
+MEASUREMENT = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.MULTILINE)
 SUPPLY      = re.compile(r"^\.param\s+vsupply\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
 
 

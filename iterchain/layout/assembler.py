@@ -77,11 +77,19 @@ def assemble(kit, plan_path, schematic_path=None):
 
     # track assignment
     wanted = requests(kit, chan, nets, plan.pins, length)
+    for request in wanted:
+        request.fixed = plan.tracks.get(request.net, ())
+    known = {request.net for request in wanted}
+    for net, (layer, index) in plan.tracks.items():
+        if net not in known:
+            raise PlanError(f"{plan.path}: TRACKS names {net}, which needs no track")
+        if not 1 <= index <= len(chan.metal1 if layer == "Metal1" else chan.metal3):
+            raise PlanError(f"{plan.path}: {net} asks for {layer} track {index}, which the channel lacks")
     blocks1 = metal1_blocks(kit, chan, strap_list, plan.pins, length)
     blocks3 = metal3_blocks(kit, chan, plan.pins, length)
     spans = {request.net: (request.low, request.high) for request in wanted}
     count_crossings(plan.cell, spans, len(chan.metal1), len(chan.metal3), blocks1, blocks3)
-    wiring = Wiring(kit, chan, nets, plan.pins)
+    wiring = Wiring(kit, chan, nets, plan.pins, strap_list)
     wiring.keep_clear(plan.pins, length)
     tracks = assign_tracks(plan.cell, wanted, len(chan.metal1), len(chan.metal3), kit.nm("M1_b"),
                            kit.nm("Mn_b"), blocks1, blocks3, preferred_tracks(chan, nets), wiring)

@@ -6,7 +6,7 @@ import runpy
 from dataclasses import dataclass, field
 from pathlib import Path
 
-PLAN_KEYS = {"N_ROW", "P_ROW", "PINS", "STORAGE", "SITES"}
+PLAN_KEYS = {"N_ROW", "P_ROW", "PINS", "STORAGE", "SITES", "TRACKS"}
 REQUIRED  = ("N_ROW", "P_ROW", "PINS")
 
 
@@ -36,6 +36,7 @@ class Plan:
     pins: dict
     storage: list = field(default_factory=list)
     sites: int = 0
+    tracks: dict = field(default_factory=dict)
 
 
 def nm(value):
@@ -96,4 +97,14 @@ def read_plan(path):
     if not isinstance(sites, int) or sites < 0:
         raise PlanError(f"{path}: SITES must be a whole number of sites")
 
-    return Plan(path, path.stem, strips, runs, [tuple(group) for group in storage], sites)
+    # layer and track a net must take
+    tracks = values.get("TRACKS", {})
+    if not isinstance(tracks, dict):
+        raise PlanError(f"{path}: TRACKS must map nets to (layer, track)")
+    for net, choice in tracks.items():
+        if (not isinstance(net, str) or not isinstance(choice, (list, tuple)) or len(choice) != 2
+                or choice[0] not in ("Metal1", "Metal3") or not isinstance(choice[1], int)):
+            raise PlanError(f"{path}: track of {net!r} must be (\"Metal1\" or \"Metal3\", track), not {choice!r}")
+
+    return Plan(path, path.stem, strips, runs, [tuple(group) for group in storage], sites,
+                {net: tuple(choice) for net, choice in tracks.items()})

@@ -38,6 +38,7 @@ class Pad:
     y_p: int = 0
     poly_low: int = 0
     poly_high: int = 0
+    spare: list = field(default_factory=list)
 
 
 @dataclass
@@ -115,10 +116,39 @@ def collect(kit, limits, channel, placement, straps):
         nets.setdefault(gate.net, Net(gate.net)).pads.append(
             Pad(gate.net, gate.x, "p", [gate.device.name], y=split_pad_y(kit, limits, channel, gate, straps, placement.activ),
                 rails=[("p", x) for x in neighbours[("p", gate.x)]]))
+    risers = {side: [item.x for item in placement.contacts(side) if item.net != RAILS[side]] for side in RAILS}
+    gates = {side: [item.x for item in placement.gates(side)] for side in RAILS}
     for net in nets.values():
         for pad in net.pads:
             pad.poly_low, pad.poly_high = poly_bounds(kit, placement.activ, pad.x)
+            pad.spare = spare_sites(kit, pad, risers, gates)
     return nets
+
+
+def spare_sites(kit, pad, risers, gates):
+    # A pad boxed in by risers on both sides may run its Metal1 up to three
+    # columns along to a column that no contact of its row rises through. It
+    # never passes another gate of its row, whose pad would then have no way
+    # out, and only columns inside the net's span are used.
+    pitch = kit.nm("Mn_a") + kit.nm("Mn_b")
+    step = pitches_half(kit)
+    taken = {x for _, x in pad.rails} | {pad.x}
+    sites = []
+    for side in (["n", "p"] if pad.row == "both" else [pad.row]):
+        for offset in (step, -step, 2 * step, -2 * step, 3 * step, -3 * step):
+            x = pad.x + offset
+            if x in taken or x < 0:
+                continue
+            if any(abs(x - other) < pitch for other in risers[side]):
+                continue
+            if any(min(pad.x, x) < gate < max(pad.x, x) for gate in gates[side]):
+                continue
+            sites.append((side, x))
+    return sites
+
+
+def pitches_half(kit):
+    return kit.nm("Gat_a") // 2 + kit.nm("Cnt_f") + kit.nm("Cnt_a") // 2
 
 
 # -----------------------------------------------------------------------------
@@ -130,7 +160,7 @@ def pad_sites(pad):
     # rail contact beside the gate, because the contacts on either side of a
     # gate mostly carry Metal2 risers.
     rows = ["n", "p"] if pad.row == "both" else [pad.row]
-    return pad.rails + [(side, pad.x) for side in rows]
+    return pad.rails + [(side, pad.x) for side in rows] + pad.spare
 
 
 def requests(kit, channel, nets, runs, run_length):
@@ -232,13 +262,14 @@ def apart(first, second, spacing):
 
 
 class Wiring:
-    def __init__(self, kit, channel, nets, runs=None):
+    def __init__(self, kit, channel, nets, runs=None, straps=()):
         self.kit = kit
         self.channel = channel
         self.nets = nets
         self.runs = runs or {}
         self.metal2 = []
-        self.metal1 = []
+        self.metal1 = [(strap.net, (strap.x - channel.strap_half, strap.bottom, strap.x + channel.strap_half,
+                                    strap.top)) for strap in straps]
         self.sites = {}
 
         # gates reach their pad rows until a net takes a Metal1 track and
@@ -300,7 +331,12 @@ class Wiring:
                 return x
         return None
 
-    def place(self, request, layer, track):
+    def variants(self, name):
+        # pad site orders worth trying: rails first, p row first, rails last
+        pads = self.nets[name].pads
+        return [0] + [1] * any(pad.row == "both" for pad in pads) + [2] * any(pad.rails for pad in pads)
+
+    def place(self, request, layer, track, flip=0):
         kit, channel = self.kit, self.channel
         name = request.net
         net = self.nets[name]
@@ -341,7 +377,15 @@ class Wiring:
                         return False
                     reach[("p", pad.x)] = y - self.poly_half
                 continue
-            for side, x in pad_sites(pad):
+            order = pad_sites(pad)
+            if flip == 1:
+                order = [site for site in order if site[0] == "p"] + [site for site in order if site[0] == "n"]
+            elif flip == 2:
+                order = order[len(pad.rails):] + order[:len(pad.rails)]
+            for side, x in order:
+                # a spare column outside the net's span would stretch its track
+                if not request.low + channel.strap_half <= x <= request.high - channel.strap_half:
+                    continue
                 pad_y = pad.y_p if pad.row == "both" and side == "p" else pad.y
                 box = pad_box(kit, channel, pad, x, pad_y)
                 risers = riser_boxes(kit, x, [pad_y, y])

@@ -119,6 +119,7 @@ class Request:
     track: int = 0
     urgent: int = 0
     tap: int = 0
+    fixed: tuple = ()
 
 
 def overlaps(low, high, other_low, other_high, spacing):
@@ -146,11 +147,15 @@ def metal3_fits(request, track, placed, blocks, spacing):
 def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, metal3_spacing,
                   metal1_blocks=(), metal3_blocks=(), metal3_order=None, wiring=None, budget=20000):
     metal1, metal3 = {}, {}
-    order = sorted(requests, key=lambda item: (not item.track, -item.urgent, item.low, -item.high, item.net))
+    order = sorted(requests, key=lambda item: (not item.fixed, not item.track, -item.urgent, item.low, -item.high,
+                                               item.net))
     deepest = [-1, None]
     tries = [0]
 
     def choices(request):
+        if request.fixed:
+            yield request.fixed
+            return
         if request.track:
             # a long pin net takes Metal3 first and drops to its run at the end
             metal3 = [("Metal3", track) for track in (metal3_order(request) if metal3_order
@@ -168,6 +173,23 @@ def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, me
             return metal1_fits(request, track, metal1 if placed is None else placed, metal1_blocks, metal1_spacing)
         return metal3_fits(request, track, metal3 if placed is None else placed, metal3_blocks, metal3_spacing)
 
+    # A net on Metal3 may also try its pad sites in other orders, so a riser
+    # can stop short of another net's contacts or leave a rail column free.
+    def flipped(request):
+        variants = wiring.variants(request.net) if wiring else [0]
+        for layer, track in choices(request):
+            yield layer, track, 0
+            if layer == "Metal3" and 1 in variants:
+                yield layer, track, 1
+        if 2 in variants:
+            for layer, track in choices(request):
+                if layer == "Metal3":
+                    yield layer, track, 2
+
+    def plain(request):
+        for layer, track in choices(request):
+            yield layer, track, 0
+
     # depth-first over the nets, each trying Metal1 before Metal3, with the
     # wiring checked at every step
     def search(index):
@@ -176,14 +198,14 @@ def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, me
         request = order[index]
         if index > deepest[0]:
             deepest[:] = [index, request]
-        for layer, track in choices(request):
+        for layer, track, flip in flipped(request):
             tries[0] += 1
             if tries[0] > budget:
                 return False
             if not fits(request, layer, track):
                 continue
             mark = wiring.mark() if wiring else None
-            if wiring and not wiring.place(request, layer, track):
+            if wiring and not wiring.place(request, layer, track, flip):
                 wiring.undo(mark)
                 continue
             (metal1 if layer == "Metal1" else metal3)[request] = track
@@ -197,7 +219,7 @@ def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, me
     if not search(0):
         request = deepest[1]
         if tries[0] > budget and wiring:
-            return assign_fewest_first(cell, requests, choices, fits, wiring, budget)
+            return assign_fewest_first(cell, requests, plain, fits, wiring, budget)
         if tries[0] > budget:
             raise PlanError(f"{cell}: track search stopped after {budget} tries, deepest at {request.net}")
         if request.track:
@@ -234,12 +256,12 @@ def assign_fewest_first(cell, requests, choices, fits, wiring, budget, restarts=
 
     def options(request):
         found = []
-        for layer, track in choices(request):
+        for layer, track, flip in choices(request):
             if not fits(request, layer, track, placed[layer]):
                 continue
             mark = wiring.mark()
-            if wiring.place(request, layer, track):
-                found.append((layer, track))
+            if wiring.place(request, layer, track, flip):
+                found.append((layer, track, flip))
             wiring.undo(mark)
         return found
 
@@ -251,9 +273,9 @@ def assign_fewest_first(cell, requests, choices, fits, wiring, budget, restarts=
             return False
         request = min(left, key=lambda item: (len(known[item]), draw[item], item.net))
         low, high = extent(request)
-        for layer, track in known[request]:
+        for layer, track, flip in known[request]:
             mark = wiring.mark()
-            wiring.place(request, layer, track)
+            wiring.place(request, layer, track, flip)
             placed[layer][request] = track
             rest = [item for item in left if item is not request]
             updated = dict(known)
