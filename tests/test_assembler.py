@@ -320,6 +320,33 @@ def test_track_the_plan_cannot_have_names_the_file(kit, name, message):
         assemble(kit, CASES / f"{name}.py")
 
 
+class PlaceOrder:
+    def __init__(self):
+        self.nets = []
+
+    def variants(self, name):
+        return [0]
+
+    def mark(self):
+        return None
+
+    def undo(self, mark):
+        pass
+
+    def place(self, request, layer, track, variant=0):
+        self.nets.append(request.net)
+        return True
+
+
+def test_nets_with_plan_tracks_are_placed_first_in_plan_order(kit):
+    requests = [Request("C", 0, 1000), Request("A", 2000, 3000, fixed=("Metal3", 2), rank=1),
+                Request("B", 4000, 5000, fixed=("Metal3", 4), rank=0)]
+    wiring = PlaceOrder()
+    tracks = assign_tracks("order", requests, 3, 8, kit.nm("M1_b"), kit.nm("Mn_b"), wiring=wiring)
+    assert wiring.nets == ["B", "A", "C"]
+    assert tracks == {"B": ("Metal3", 4), "A": ("Metal3", 2), "C": ("Metal1", 1)}
+
+
 # -----------------------------------------------------------------------------
 # Pad sites
 # -----------------------------------------------------------------------------

@@ -77,8 +77,10 @@ def assemble(kit, plan_path, schematic_path=None):
 
     # track assignment
     wanted = requests(kit, chan, nets, plan.pins, length)
+    ranks = {net: index for index, net in enumerate(plan.tracks)}
     for request in wanted:
         request.fixed = plan.tracks.get(request.net, ())
+        request.rank = ranks.get(request.net, 0)
     known = {request.net for request in wanted}
     for net, (layer, index) in plan.tracks.items():
         if net not in known:

@@ -120,6 +120,7 @@ class Request:
     urgent: int = 0
     tap: int = 0
     fixed: tuple = ()
+    rank: int = 0
 
 
 def overlaps(low, high, other_low, other_high, spacing):
@@ -147,8 +148,9 @@ def metal3_fits(request, track, placed, blocks, spacing):
 def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, metal3_spacing,
                   metal1_blocks=(), metal3_blocks=(), metal3_order=None, wiring=None, budget=20000):
     metal1, metal3 = {}, {}
-    order = sorted(requests, key=lambda item: (not item.fixed, not item.track, -item.urgent, item.low, -item.high,
-                                               item.net))
+    # nets whose track the plan names go first, in the plan's order
+    order = sorted(requests, key=lambda item: (not item.fixed, item.rank, not item.track, -item.urgent, item.low,
+                                               -item.high, item.net))
     deepest = [-1, None]
     tries = [0]
 
