@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from iterchain.layout import row
-from iterchain.layout.placement import RAILS
+from iterchain.layout.placement import RAILS, pitches
 from iterchain.layout.plan import PlanError
 from iterchain.layout.primitives import cut, gate_pad, least_length
 from iterchain.layout.tracks import Request, rail_band
@@ -131,7 +131,7 @@ def spare_sites(kit, pad, risers, gates):
     # never passes another gate of its row, whose pad would then have no way
     # out, and only columns inside the net's span are used.
     pitch = kit.nm("Mn_a") + kit.nm("Mn_b")
-    step = pitches_half(kit)
+    step = pitches(kit).half
     taken = {x for _, x in pad.rails} | {pad.x}
     sites = []
     for side in (["n", "p"] if pad.row == "both" else [pad.row]):
@@ -145,10 +145,6 @@ def spare_sites(kit, pad, risers, gates):
                 continue
             sites.append((side, x))
     return sites
-
-
-def pitches_half(kit):
-    return kit.nm("Gat_a") // 2 + kit.nm("Cnt_f") + kit.nm("Cnt_a") // 2
 
 
 # -----------------------------------------------------------------------------
@@ -336,7 +332,7 @@ class Wiring:
         pads = self.nets[name].pads
         return [0] + [1] * any(pad.row == "both" for pad in pads) + [2] * any(pad.rails for pad in pads)
 
-    def place(self, request, layer, track, flip=0):
+    def place(self, request, layer, track, variant=0):
         kit, channel = self.kit, self.channel
         name = request.net
         net = self.nets[name]
@@ -378,9 +374,9 @@ class Wiring:
                     reach[("p", pad.x)] = y - self.poly_half
                 continue
             order = pad_sites(pad)
-            if flip == 1:
+            if variant == 1:
                 order = [site for site in order if site[0] == "p"] + [site for site in order if site[0] == "n"]
-            elif flip == 2:
+            elif variant == 2:
                 order = order[len(pad.rails):] + order[:len(pad.rails)]
             for side, x in order:
                 # a spare column outside the net's span would stretch its track

@@ -177,7 +177,7 @@ def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, me
 
     # A net on Metal3 may also try its pad sites in other orders, so a riser
     # can stop short of another net's contacts or leave a rail column free.
-    def flipped(request):
+    def varied(request):
         variants = wiring.variants(request.net) if wiring else [0]
         for layer, track in choices(request):
             yield layer, track, 0
@@ -200,14 +200,14 @@ def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, me
         request = order[index]
         if index > deepest[0]:
             deepest[:] = [index, request]
-        for layer, track, flip in flipped(request):
+        for layer, track, variant in varied(request):
             tries[0] += 1
             if tries[0] > budget:
                 return False
             if not fits(request, layer, track):
                 continue
             mark = wiring.mark() if wiring else None
-            if wiring and not wiring.place(request, layer, track, flip):
+            if wiring and not wiring.place(request, layer, track, variant):
                 wiring.undo(mark)
                 continue
             (metal1 if layer == "Metal1" else metal3)[request] = track
@@ -258,12 +258,12 @@ def assign_fewest_first(cell, requests, choices, fits, wiring, budget, restarts=
 
     def options(request):
         found = []
-        for layer, track, flip in choices(request):
+        for layer, track, variant in choices(request):
             if not fits(request, layer, track, placed[layer]):
                 continue
             mark = wiring.mark()
-            if wiring.place(request, layer, track, flip):
-                found.append((layer, track, flip))
+            if wiring.place(request, layer, track, variant):
+                found.append((layer, track, variant))
             wiring.undo(mark)
         return found
 
@@ -275,9 +275,9 @@ def assign_fewest_first(cell, requests, choices, fits, wiring, budget, restarts=
             return False
         request = min(left, key=lambda item: (len(known[item]), draw[item], item.net))
         low, high = extent(request)
-        for layer, track, flip in known[request]:
+        for layer, track, variant in known[request]:
             mark = wiring.mark()
-            wiring.place(request, layer, track, flip)
+            wiring.place(request, layer, track, variant)
             placed[layer][request] = track
             rest = [item for item in left if item is not request]
             updated = dict(known)
