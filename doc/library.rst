@@ -114,6 +114,14 @@ Metal3, and refuses a plan that needs more tracks at some x than a layer
 offers there. The access point lets OpenROAD and the channel router reach
 every pin from Metal4.
 
+A gate pad on Metal3 rises through a Metal2 riser at its own gate, at a rail
+contact beside it, or at a free column up to three contacts along its row,
+where no contact of that row rises and no other gate of the row lies between.
+Every contact strap is an obstacle to the pad rows. A plan may name the layer
+and track of a net in TRACKS, for nets such as CLK_N and CLK_P of a flip-flop
+that must share the middle Metal1 track. Those nets are placed first, in the
+plan's order, and the assembler still checks every one of them.
+
 4 Storage cell
 ==============
 
