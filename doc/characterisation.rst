@@ -118,7 +118,7 @@ measured on a single transparent instance driven by a PULSE source with edges
 of 0.161 ns (0.0966 ns from 20 % to 80 %), with gear integration and a step of
 at most 1 ps. The 50 % crossings of D and Q are found with ``meas ... when``.
 Each Liberty edge must match the measured edge of its own sense and must miss
-the opposite one. Note that cell_fall is 8 % above cell_rise at this point.
+the opposite one. Note that cell_fall is 7 % above cell_rise at this point.
 
 3.3 Load slope
 --------------
@@ -134,20 +134,21 @@ the opposite rail by a source.
 
 The table below holds the figures of the run
 ``.venv/bin/python -m pytest tests/test_second_opinion.py -q -s`` on 2026-12-20
-after the latch was redrawn in 34 sites with pMOS access devices. The ratio is the second opinion over the Liberty figure.
+after the gate buffer of the latch was widened. The ratio is the second opinion
+over the Liberty figure.
 
 =============================  ===========  ==============  ======  ===================
 figure                         Liberty      second opinion  ratio   required
 =============================  ===========  ==============  ======  ===================
-leakage D&!GATE&!Q             560.891 pW   560.891 pW      1.0000  within 10 %
-leakage D&!GATE&Q              363.126 pW   363.126 pW      1.0000  within 10 %
-Q=1 hold against D&!GATE&!Q    560.891 pW   363.126 pW      0.6474  outside 10 %
-cell_rise                      0.30077 ns   0.30069 ns      0.9997  within 3 %
-cell_fall                      0.32564 ns   0.32549 ns      0.9996  within 3 %
-falling Q against cell_rise    0.30077 ns   0.32549 ns      1.0822  outside 3 %
-rising Q against cell_fall     0.32564 ns   0.30069 ns      0.9234  outside 3 %
-cell_rise load slope           2.516 ns/pF  2.384 ns/pF     0.948   within a factor 2
-cell_fall load slope           1.969 ns/pF  1.853 ns/pF     0.941   within a factor 2
+leakage D&!GATE&!Q             573.493 pW   573.493 pW      1.0000  within 10 %
+leakage D&!GATE&Q              375.728 pW   375.728 pW      1.0000  within 10 %
+Q=1 hold against D&!GATE&!Q    573.493 pW   375.728 pW      0.6552  outside 10 %
+cell_rise                      0.30240 ns   0.30233 ns      0.9998  within 3 %
+cell_fall                      0.32397 ns   0.32382 ns      0.9995  within 3 %
+falling Q against cell_rise    0.30240 ns   0.32382 ns      1.0708  outside 3 %
+rising Q against cell_fall     0.32397 ns   0.30233 ns      0.9332  outside 3 %
+cell_rise load slope           2.515 ns/pF  2.384 ns/pF     0.948   within a factor 2
+cell_fall load slope           1.968 ns/pF  1.853 ns/pF     0.942   within a factor 2
 =============================  ===========  ==============  ======  ===================
 
 The slope estimates come from saturation currents of 236.7 uA (pull-up, 3.80
@@ -160,9 +161,9 @@ The tables below set rh_dlhq_1 beside the kit's sg13g2_dlhq_1 at an input slew
 of 96.6 ps and a load of 23.4 fF. Setup and hold are interpolated in both
 libraries at 96.6 ps on both pins, because neither constraint grid holds that
 point. They were printed by ``python -m iterchain.compare`` from the
-committed lib/, which ``make signoff`` wrote on the change that redrew the
-latch in 34 sites with pMOS access devices. signoff's rebuilt check holds every later build within 1 % of
-it.
+committed lib/, which ``make`` wrote on the change that widened the gate
+buffer of the latch (MN1 0.74 um, MP2 1.00 um). signoff's rebuilt check holds
+every later build within 1 % of it.
 
 Note that the kit's criterion for setup and hold is not published with its
 Liberty, so a ratio of setup or hold shows the two definitions as much as the
@@ -176,17 +177,17 @@ Table 4.1 gives the typical corner (tt, 1.20 V, 25 C).
 figure                        rh_dlhq_1       sg13g2_dlhq_1   ratio 
 ============================  ==============  ==============  ======
 area (um2)                    61.7            30.8            2.00  
-D to Q rise (ps)              300.8           276.8           1.09  
-D to Q fall (ps)              325.6           246.2           1.32  
-GATE to Q rise (ps)           357.3           250.9           1.42  
-GATE to Q fall (ps)           392.2           251.6           1.56  
+D to Q rise (ps)              302.4           276.8           1.09  
+D to Q fall (ps)              324.0           246.2           1.32  
+GATE to Q rise (ps)           334.1           250.9           1.33  
+GATE to Q fall (ps)           365.2           251.6           1.45  
 setup, D rising (ps)          97.4            117.6           0.83  
-setup, D falling (ps)         168.7           44.7            3.77  
-hold, D rising (ps)           -55.8           -108.0          0.52  
-hold, D falling (ps)          -73.1           -35.6           2.05  
-leakage, mean of states (pW)  448.9           368.5           1.22  
+setup, D falling (ps)         163.6           44.7            3.66  
+hold, D rising (ps)           -57.4           -108.0          0.53  
+hold, D falling (ps)          -68.8           -35.6           1.93  
+leakage, mean of states (pW)  458.2           368.5           1.24  
 D capacitance (fF)            11.0            2.3             4.82  
-GATE capacitance (fF)         3.4             2.3             1.48  
+GATE capacitance (fF)         3.7             2.3             1.62  
 ============================  ==============  ==============  ======
 
 Table 4.2 gives the slow corner (ss, 1.08 V, 125 C).
@@ -195,15 +196,15 @@ Table 4.2 gives the slow corner (ss, 1.08 V, 125 C).
 figure                        rh_dlhq_1       sg13g2_dlhq_1   ratio 
 ============================  ==============  ==============  ======
 area (um2)                    61.7            30.8            2.00  
-D to Q rise (ps)              472.5           417.1           1.13  
-D to Q fall (ps)              504.4           373.1           1.35  
-GATE to Q rise (ps)           556.4           377.3           1.47  
-GATE to Q fall (ps)           613.2           384.5           1.60  
+D to Q rise (ps)              475.3           417.1           1.14  
+D to Q fall (ps)              501.6           373.1           1.34  
+GATE to Q rise (ps)           518.2           377.3           1.37  
+GATE to Q fall (ps)           568.8           384.5           1.48  
 setup, D rising (ps)          152.8           178.9           0.85  
-setup, D falling (ps)         268.5           74.3            3.62  
-hold, D rising (ps)           -95.0           -164.0          0.58  
-hold, D falling (ps)          -117.5          -60.2           1.95  
-leakage, mean of states (pW)  2612.9          1700.6          1.54  
+setup, D falling (ps)         263.3           74.3            3.55  
+hold, D rising (ps)           -94.9           -164.0          0.58  
+hold, D falling (ps)          -110.1          -60.2           1.83  
+leakage, mean of states (pW)  2686.3          1700.6          1.58  
 D capacitance (fF)            10.8            2.1             5.05  
-GATE capacitance (fF)         3.3             2.1             1.55  
+GATE capacitance (fF)         3.6             2.1             1.69  
 ============================  ==============  ==============  ======

@@ -468,10 +468,11 @@ and arcs in signoff.
        hit flipped at both corners.
      - The Liberty of the redrawn, extracted latch at both corners against
        the kit's figures (doc/library.rst, section 5.1), and
-       tests/test_dlhq_schematic.py. Three arcs meet 1.5. GATE to Q falling
-       is 1.56 times the kit's delay at tt and 1.60 at ss, because CLK_N and
-       CLK_P run beside storage-node wiring on Metal3. It stays under
-       project:latch_speed:rh_dlhq_1.
+       tests/test_dlhq_schematic.py. Three arcs met 1.5, and GATE to Q
+       falling was 1.56 times the kit's delay at tt and 1.60 at ss, because
+       CLK_N and CLK_P run beside storage-node wiring on Metal3. With MN1
+       widened to 0.74 um and MP2 to 1.00 um it is 1.45 and 1.48, and every
+       arc meets 1.5 at both corners.
    * - 5.2
      - Copied to the flip-flops as it stands, the amendment breaks them. In
        rh_dfrbpq_1, CLK_N is the master's own enable. A pMOS access on CLK_N

@@ -182,29 +182,32 @@ LB-LC     5.780
 LA-LB     9.060
 ========  ============
 
-The delays of the three layouts of the latch are listed below, from the
-characterisation runs of ``make`` on the changes that added the characteriser
-(32 sites, 22 devices), redrew the latch with the dense assembler (27 sites,
-22 devices) and drew the faster schematic (34 sites, 29 devices), at an input
-slew of 96.6 ps and a load of 23.4 fF. The goal is 1.5 times the delays of
-sg13g2_dlhq_1 (415, 369, 376 and 378 ps at tt, 626, 560, 566 and 578 ps at
+The delays of the latch are listed below, from the characterisation runs of
+``make`` on the changes that added the characteriser (32 sites, 22 devices),
+redrew the latch with the dense assembler (27 sites, 22 devices), drew the
+faster schematic (34 sites, 29 devices) and widened its gate buffer (MN1 from
+0.55 to 0.74 um and MP2 from 0.84 to 1.00 um, 34 sites), at an input slew of
+96.6 ps and a load of 23.4 fF. The goal is 1.5 times the delays of
+sg13g2_dlhq_1 (415, 369, 376 and 377 ps at tt, 626, 560, 566 and 577 ps at
 ss).
 
-===================  =======  =======  =======  =======  =======  =======
-arc                  32, tt   27, tt   34, tt   32, ss   27, ss   34, ss
-===================  =======  =======  =======  =======  =======  =======
-D to Q rise (ps)     381.7    375.3    300.8    605.5    589.3    472.5
-D to Q fall (ps)     506.4    473.5    325.6    786.8    731.5    504.4
-GATE to Q rise (ps)  407.4    426.1    357.3    648.8    674.6    556.4
-GATE to Q fall (ps)  459.5    452.1    392.2    738.1    726.1    613.2
-===================  =======  =======  =======  =======  =======  =======
+===================  =====  =====  =====  =====  =====  =====  =====  =====
+arc                  32     27     34     34 w   32     27     34     34 w
+                     tt     tt     tt     tt     ss     ss     ss     ss
+===================  =====  =====  =====  =====  =====  =====  =====  =====
+D to Q rise (ps)     381.7  375.3  300.8  302.4  605.5  589.3  472.5  475.3
+D to Q fall (ps)     506.4  473.5  325.6  324.0  786.8  731.5  504.4  501.6
+GATE to Q rise (ps)  407.4  426.1  357.3  334.1  648.8  674.6  556.4  518.2
+GATE to Q fall (ps)  459.5  452.1  392.2  365.2  738.1  726.1  613.2  568.8
+===================  =====  =====  =====  =====  =====  =====  =====  =====
 
-GATE to Q falling still misses the goal by 15 ps at tt and 37 ps at ss,
-because its clock wiring runs beside storage-node wiring on Metal3, and the
-cell misses its plan of 24 sites by ten. Both stand on signoff/pending
-(project:latch_speed:rh_dlhq_1 and project:assembler:latch_sites). The
-latch has no reset and powers up in an unknown state, so its function is
-judged after the first write.
+With the wider gate buffer every arc meets the goal at both corners, GATE to
+Q falling by 12 ps at tt and 8 ps at ss. The buffer speeds up CLK_N, which
+carries the four pMOS access gates and runs beside storage-node wiring on
+Metal3. GATE now carries 3.7 fF at tt, against 3.4 fF before. The cell still
+misses its plan of 24 sites by ten (project:assembler:latch_sites). The latch
+has no reset and powers up in an unknown state, so its function is judged
+after the first write.
 
 Figure 1 shows the drawn latch, with VSS at the bottom and the n row above it.
 The picture is written by ``python -m iterchain.picture rh_dlhq_1`` from

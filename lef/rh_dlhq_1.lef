@@ -26,7 +26,7 @@ MACRO rh_dlhq_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1807 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2054 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 14.180 1.840 16.060 2.050 ;
@@ -86,10 +86,10 @@ MACRO rh_dlhq_1
       RECT 12.195 2.675 12.485 3.560 ;
       RECT 13.215 0.630 13.505 0.945 ;
       RECT 13.215 2.675 13.505 3.225 ;
-      RECT 13.685 1.255 14.215 1.465 ;
+      RECT 13.685 1.445 14.215 1.655 ;
       RECT 13.925 0.220 14.215 0.945 ;
       RECT 13.925 2.675 14.215 3.560 ;
-      RECT 14.435 0.630 14.725 0.945 ;
+      RECT 14.435 0.660 14.725 1.210 ;
       RECT 14.435 2.675 14.725 3.225 ;
       RECT 2.360 1.555 3.170 1.765 ;
       RECT 2.600 2.675 2.890 3.560 ;
@@ -140,8 +140,8 @@ MACRO rh_dlhq_1
       RECT 12.240 1.515 12.440 3.060 ;
       RECT 12.750 0.625 12.950 3.265 ;
       RECT 13.260 0.695 13.460 3.265 ;
-      RECT 13.970 1.215 14.170 2.240 ;
-      RECT 14.480 0.695 14.680 3.265 ;
+      RECT 13.970 1.405 14.170 2.240 ;
+      RECT 14.480 0.620 14.680 3.265 ;
       RECT 14.895 0.980 15.095 1.700 ;
       RECT 14.895 2.190 15.095 2.910 ;
       RECT 2.665 1.515 2.865 2.650 ;

@@ -63,37 +63,37 @@ library (rhcells_slow_1p08V_125C) {
   cell (rh_dlhq_1) {
     area : 61.6896;
     cell_footprint : "rh_dlhq";
-    cell_leakage_power : 2612.93;
+    cell_leakage_power : 2686.32;
     leakage_power () {
-      value : 2294.06;
+      value : 2403.73;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 2818.02;
+      value : 2927.69;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
-      value : 2297.22;
+      value : 2298.05;
       when : "!D&GATE&!Q";
     }
     leakage_power () {
-      value : 3592.73;
+      value : 3702.4;
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 2336.21;
+      value : 2445.87;
       when : "D&!GATE&Q";
     }
     leakage_power () {
-      value : 2339.37;
+      value : 2340.2;
       when : "D&GATE&Q";
     }
     pin (D) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0107694;
-      rise_capacitance : 0.0107688;
-      fall_capacitance : 0.0107694;
+      capacitance : 0.010771;
+      rise_capacitance : 0.0107697;
+      fall_capacitance : 0.010771;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -101,18 +101,18 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.153125, -0.065735, -0.476175", \
-            "0.368455, 0.157095, -0.27022", \
-            "0.944775, 0.79904, 0.656725" \
+            "0.153125, -0.065735, -0.491175", \
+            "0.368455, 0.15897, -0.28897", \
+            "0.937275, 0.79529, 0.63235" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.246875, 0.211575, 0.385375", \
-            "0.426905, 0.34848, 0.37603", \
-            "0.667025, 0.489225, 0.261775" \
+            "0.24375, 0.19433, 0.31165", \
+            "0.42378, 0.338735, 0.324805", \
+            "0.6639, 0.47948, 0.21805" \
           );
         }
       }
@@ -123,18 +123,18 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.09375, 0.13217, 0.55585", \
-            "-0.32673, -0.106435, 0.317245", \
-            "-0.92115, -0.77023, -0.453425" \
+            "-0.09375, 0.13217, 0.57835", \
+            "-0.32673, -0.10456, 0.339745", \
+            "-0.91365, -0.76648, -0.4328" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.10625, 0.02436, 0.2468", \
-            "-0.31099, -0.163505, 0.062685", \
-            "-0.64995, -0.47434, -0.216275" \
+            "-0.1, 0.03767, 0.28835", \
+            "-0.30474, -0.15207, 0.10611", \
+            "-0.6437, -0.46478, -0.1766" \
           );
         }
       }
@@ -142,13 +142,13 @@ library (rhcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0107274, 0.0103009, 0.01036, 0.0126337, 0.0164767" \
+            "0.0107073, 0.0102795, 0.010338, 0.0126116, 0.0164546" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0176665, 0.0172177, 0.0173123, 0.0195462, 0.0233974" \
+            "0.0176737, 0.0172235, 0.0173175, 0.0195515, 0.0234028" \
           );
         }
       }
@@ -157,16 +157,16 @@ library (rhcells_slow_1p08V_125C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00329075;
-      rise_capacitance : 0.00329075;
-      fall_capacitance : 0.00296936;
+      capacitance : 0.00359125;
+      rise_capacitance : 0.00359125;
+      fall_capacitance : 0.00326429;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.34375, 0.59791, 1.32205" \
+            "0.303125, 0.514925, 1.08463" \
           );
         }
       }
@@ -174,13 +174,13 @@ library (rhcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.01778, 0.0176414, 0.0175375, 0.0181006, 0.0192764" \
+            "0.0180433, 0.0178997, 0.0177904, 0.0185155, 0.0199849" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.017473, 0.0173384, 0.0172514, 0.0177652, 0.018871" \
+            "0.0179098, 0.0177405, 0.0176711, 0.0183562, 0.0197323" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.326144, 0.436432, 0.599859, 1.05049, 1.51957", \
-            "0.362229, 0.472459, 0.635886, 1.08655, 1.55564", \
-            "0.471372, 0.580983, 0.744286, 1.19502, 1.66416", \
-            "0.815247, 0.921342, 1.08462, 1.53533, 2.00455", \
-            "1.12082, 1.22744, 1.3908, 1.84172, 2.31106" \
+            "0.329242, 0.439346, 0.602764, 1.05339, 1.52246", \
+            "0.365259, 0.475289, 0.638715, 1.08936, 1.55845", \
+            "0.473908, 0.583539, 0.746814, 1.19754, 1.66668", \
+            "0.816743, 0.922887, 1.08615, 1.53686, 2.00608", \
+            "1.12221, 1.22884, 1.39217, 1.84309, 2.31242" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0708746, 0.167516, 0.390117, 1.03355, 1.70523", \
-            "0.0708179, 0.167482, 0.39011, 1.03354, 1.70523", \
-            "0.0694817, 0.167241, 0.390145, 1.03356, 1.70523", \
-            "0.0608224, 0.165614, 0.390094, 1.03355, 1.70523", \
-            "0.0610363, 0.166148, 0.390418, 1.03403, 1.70557" \
+            "0.0706055, 0.167392, 0.39012, 1.03353, 1.70522", \
+            "0.0704976, 0.1674, 0.390131, 1.03353, 1.70522", \
+            "0.0697592, 0.167272, 0.390124, 1.03357, 1.70523", \
+            "0.0611464, 0.165604, 0.390071, 1.03355, 1.70523", \
+            "0.0612342, 0.166164, 0.3904, 1.03402, 1.70556" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.373996, 0.469313, 0.604144, 0.967363, 1.34487", \
-            "0.409067, 0.504369, 0.639203, 1.00243, 1.37996", \
-            "0.513026, 0.608326, 0.74314, 1.10638, 1.48395", \
-            "0.804604, 0.901512, 1.03712, 1.40054, 1.77816", \
-            "1.03544, 1.13572, 1.2725, 1.63655, 2.01471" \
+            "0.371248, 0.466337, 0.601116, 0.964343, 1.34185", \
+            "0.406482, 0.501564, 0.636346, 0.999583, 1.37711", \
+            "0.510495, 0.605578, 0.740339, 1.10358, 1.48115", \
+            "0.802595, 0.899306, 1.03486, 1.39829, 1.77591", \
+            "1.03363, 1.13388, 1.2706, 1.63464, 2.01281" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0539988, 0.136325, 0.301111, 0.783115, 1.28916", \
-            "0.0539886, 0.136327, 0.301129, 0.783148, 1.28919", \
-            "0.0538585, 0.136294, 0.301156, 0.783148, 1.28919", \
-            "0.054436, 0.137836, 0.302237, 0.783367, 1.28919", \
-            "0.0577418, 0.141112, 0.304035, 0.784806, 1.29042" \
+            "0.0537413, 0.136244, 0.301023, 0.783112, 1.28915", \
+            "0.0537497, 0.136239, 0.301058, 0.783143, 1.28917", \
+            "0.0536257, 0.136203, 0.301058, 0.783144, 1.28917", \
+            "0.0541855, 0.137795, 0.302181, 0.783368, 1.28919", \
+            "0.0577483, 0.141079, 0.303979, 0.78479, 1.29043" \
           );
         }
       }
@@ -247,44 +247,44 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.41472, 0.519751, 0.68261, 1.1334, 1.60273", \
-            "0.451371, 0.556409, 0.719307, 1.17012, 1.63942", \
-            "0.560808, 0.665873, 0.828686, 1.27953, 1.74881", \
-            "0.861311, 0.967037, 1.12969, 1.58035, 2.04969", \
-            "1.1091, 1.2154, 1.37814, 1.82836, 2.29751" \
+            "0.376178, 0.48148, 0.644371, 1.09515, 1.56446", \
+            "0.41291, 0.518214, 0.681141, 1.13193, 1.60121", \
+            "0.517514, 0.622936, 0.785764, 1.23657, 1.70584", \
+            "0.768427, 0.8745, 1.03711, 1.48777, 1.9571", \
+            "0.963316, 1.06989, 1.23263, 1.68286, 2.15192" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0602375, 0.16503, 0.389831, 1.03355, 1.70524", \
-            "0.0604834, 0.165019, 0.389823, 1.03352, 1.70522", \
-            "0.0604729, 0.165086, 0.389802, 1.03354, 1.70523", \
-            "0.0618724, 0.165116, 0.389775, 1.03353, 1.70523", \
-            "0.0622094, 0.165398, 0.38966, 1.03313, 1.70494" \
+            "0.0609207, 0.165128, 0.389891, 1.03355, 1.70523", \
+            "0.0610486, 0.165174, 0.389832, 1.03355, 1.70523", \
+            "0.0613269, 0.16525, 0.389843, 1.03353, 1.70522", \
+            "0.0622842, 0.165308, 0.389658, 1.03352, 1.70523", \
+            "0.062904, 0.165532, 0.389664, 1.03303, 1.70486" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.481039, 0.576782, 0.712043, 1.07524, 1.45262", \
-            "0.517476, 0.613244, 0.748499, 1.11173, 1.48914", \
-            "0.625639, 0.721437, 0.8567, 1.21999, 1.59745", \
-            "0.928093, 1.02386, 1.15918, 1.52256, 1.90009", \
-            "1.18135, 1.27722, 1.41265, 1.77629, 2.154" \
+            "0.436721, 0.532352, 0.667558, 1.03071, 1.4081", \
+            "0.47316, 0.568754, 0.703945, 1.06715, 1.44456", \
+            "0.575961, 0.671551, 0.806767, 1.17004, 1.5475", \
+            "0.828622, 0.924209, 1.05954, 1.42289, 1.80041", \
+            "1.02803, 1.12366, 1.25903, 1.62263, 2.00035" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0543782, 0.13627, 0.301106, 0.783152, 1.28918", \
-            "0.0544662, 0.136237, 0.301124, 0.78311, 1.28917", \
-            "0.0543608, 0.136242, 0.301103, 0.783127, 1.28917", \
-            "0.0541868, 0.136408, 0.301165, 0.783118, 1.28916", \
-            "0.0542635, 0.136657, 0.301402, 0.783462, 1.28939" \
+            "0.0538893, 0.136049, 0.301032, 0.783167, 1.28918", \
+            "0.0539908, 0.136097, 0.301009, 0.783139, 1.28918", \
+            "0.053897, 0.136053, 0.301027, 0.783117, 1.28916", \
+            "0.0537525, 0.136224, 0.301188, 0.783115, 1.28916", \
+            "0.0540294, 0.13647, 0.301323, 0.783492, 1.28946" \
           );
         }
       }
@@ -294,22 +294,22 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0347555, 0.0347636, 0.0348721, 0.0349605, 0.0347726", \
-            "0.0344594, 0.0344596, 0.0345671, 0.0346609, 0.0344798", \
-            "0.0367926, 0.0367952, 0.0368795, 0.036983, 0.036827", \
-            "0.048986, 0.0490137, 0.0490745, 0.0491641, 0.0490928", \
-            "0.0623305, 0.0623614, 0.0624228, 0.0625038, 0.0624986" \
+            "0.0347987, 0.034807, 0.0349142, 0.0350026, 0.034814", \
+            "0.0345165, 0.034518, 0.0346232, 0.034717, 0.0345353", \
+            "0.0368435, 0.0368456, 0.0369302, 0.0370327, 0.0368761", \
+            "0.049022, 0.0490477, 0.0491079, 0.0491975, 0.0491271", \
+            "0.0623686, 0.0623983, 0.0624595, 0.0625394, 0.0625342" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0569899, 0.0570896, 0.0571865, 0.057256, 0.0571041", \
-            "0.0569659, 0.057062, 0.0571585, 0.0572293, 0.0570844", \
-            "0.0595168, 0.0596215, 0.0597144, 0.0597864, 0.0596596", \
-            "0.0687191, 0.0688424, 0.0689381, 0.0690133, 0.0689479", \
-            "0.0774435, 0.0775591, 0.0776592, 0.0777399, 0.0777284" \
+            "0.056932, 0.0570334, 0.057131, 0.0572011, 0.0570487", \
+            "0.0569083, 0.0570066, 0.0571039, 0.057175, 0.0570296", \
+            "0.0594577, 0.0595647, 0.0596581, 0.0597303, 0.0596031", \
+            "0.0686721, 0.0687962, 0.0688908, 0.0689658, 0.0689005", \
+            "0.0774091, 0.0775234, 0.0776221, 0.0777023, 0.0776907" \
           );
         }
       }
@@ -319,22 +319,22 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.039227, 0.0392714, 0.0393191, 0.0394147, 0.0392272", \
-            "0.039088, 0.0391318, 0.039186, 0.0392847, 0.039099", \
-            "0.0393991, 0.0394468, 0.0394928, 0.0395946, 0.0394252", \
-            "0.0432179, 0.0432922, 0.0433278, 0.0434028, 0.0433298", \
-            "0.0470055, 0.0471244, 0.0471746, 0.0472182, 0.0472114" \
+            "0.0383581, 0.0384074, 0.0384613, 0.0385535, 0.038378", \
+            "0.0382312, 0.0382792, 0.0383412, 0.0384366, 0.0382602", \
+            "0.038874, 0.0389241, 0.0389712, 0.0390695, 0.0389099", \
+            "0.0426037, 0.042688, 0.0427294, 0.0428062, 0.0427476", \
+            "0.0464465, 0.0465763, 0.0466336, 0.0466776, 0.0466795" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0531042, 0.0532925, 0.0535298, 0.0536839, 0.0535067", \
-            "0.0529609, 0.0531475, 0.0533836, 0.0535456, 0.0533782", \
-            "0.0530699, 0.0532508, 0.0534906, 0.0536655, 0.0535209", \
-            "0.0566997, 0.0568631, 0.0571092, 0.0573026, 0.0572428", \
-            "0.060913, 0.0610468, 0.0612808, 0.0614975, 0.0615093" \
+            "0.052183, 0.0523761, 0.0526126, 0.0527598, 0.0525915", \
+            "0.0520123, 0.0522043, 0.0524406, 0.0525975, 0.0524383", \
+            "0.0522694, 0.0524554, 0.0526973, 0.0528682, 0.0527313", \
+            "0.055779, 0.0559535, 0.0561967, 0.0563816, 0.0563308", \
+            "0.0600205, 0.0601595, 0.0603922, 0.060601, 0.0606173" \
           );
         }
       }

@@ -63,37 +63,37 @@ library (rhcells_typ_1p20V_25C) {
   cell (rh_dlhq_1) {
     area : 61.6896;
     cell_footprint : "rh_dlhq";
-    cell_leakage_power : 448.87;
+    cell_leakage_power : 458.232;
     leakage_power () {
-      value : 425.311;
+      value : 437.913;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 534.38;
+      value : 546.981;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
-      value : 435.85;
+      value : 438.732;
       when : "!D&GATE&!Q";
     }
     leakage_power () {
-      value : 560.891;
+      value : 573.493;
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 363.126;
+      value : 375.728;
       when : "D&!GATE&Q";
     }
     leakage_power () {
-      value : 373.665;
+      value : 376.548;
       when : "D&GATE&Q";
     }
     pin (D) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.011;
-      rise_capacitance : 0.011;
-      fall_capacitance : 0.0109936;
+      capacitance : 0.0110008;
+      rise_capacitance : 0.0110008;
+      fall_capacitance : 0.0109955;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -101,18 +101,18 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.09375, -0.07922, -0.3136", \
-            "0.2879, 0.12993, -0.147575", \
-            "0.712, 0.611217, 0.573712" \
+            "0.09375, -0.07922, -0.3286", \
+            "0.2879, 0.128055, -0.174763", \
+            "0.7045, 0.60653, 0.536212" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.153125, 0.146065, 0.320325", \
-            "0.266085, 0.218713, 0.224223", \
-            "0.462925, 0.319928, 0.160438" \
+            "0.15, 0.12882, 0.24285", \
+            "0.26296, 0.209905, 0.170185", \
+            "0.4598, 0.31112, 0.11765" \
           );
         }
       }
@@ -123,18 +123,18 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.05, 0.13356, 0.3953", \
-            "-0.26886, -0.094675, 0.185815", \
-            "-0.6943, -0.595115, -0.42525" \
+            "-0.053125, 0.137495, 0.434975", \
+            "-0.268455, -0.092835, 0.21777", \
+            "-0.694775, -0.58853, -0.394175" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.065625, 0.040275, 0.178875", \
-            "-0.220945, -0.103795, 0.042305", \
-            "-0.452225, -0.312575, -0.1421" \
+            "-0.0625, 0.05046, 0.2248", \
+            "-0.21782, -0.091735, 0.090105", \
+            "-0.4491, -0.304265, -0.099925" \
           );
         }
       }
@@ -142,13 +142,13 @@ library (rhcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0121069, 0.0118001, 0.0126634, 0.0191335, 0.0291716" \
+            "0.012104, 0.0117956, 0.0126584, 0.0191286, 0.0291668" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0216582, 0.0213432, 0.0222171, 0.029064, 0.0394314" \
+            "0.021667, 0.0213501, 0.0222236, 0.0290705, 0.039438" \
           );
         }
       }
@@ -157,16 +157,16 @@ library (rhcells_typ_1p20V_25C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00338582;
-      rise_capacitance : 0.00338582;
-      fall_capacitance : 0.00305822;
+      capacitance : 0.00369732;
+      rise_capacitance : 0.00369732;
+      fall_capacitance : 0.00336766;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.20625, 0.43923, 0.91365" \
+            "0.18125, 0.3754, 0.732" \
           );
         }
       }
@@ -174,13 +174,13 @@ library (rhcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.0221256, 0.0219731, 0.0220351, 0.0239229, 0.0272169" \
+            "0.0225133, 0.0222876, 0.0224289, 0.0247531, 0.0287816" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.021594, 0.0214135, 0.0215137, 0.0234371, 0.026736" \
+            "0.0220993, 0.0218932, 0.0220743, 0.0244565, 0.0284325" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.194447, 0.26503, 0.369206, 0.656417, 0.955378", \
-            "0.230262, 0.300772, 0.404919, 0.692173, 0.991149", \
-            "0.329492, 0.3986, 0.502657, 0.789941, 1.08898", \
-            "0.59542, 0.663255, 0.767355, 1.05476, 1.35383", \
-            "0.820273, 0.888924, 0.993081, 1.28044, 1.57958" \
+            "0.196238, 0.266785, 0.370939, 0.65815, 0.957113", \
+            "0.23193, 0.302401, 0.406542, 0.693782, 0.992758", \
+            "0.330718, 0.399887, 0.503945, 0.791226, 1.09026", \
+            "0.596264, 0.664146, 0.768224, 1.05563, 1.3547", \
+            "0.821243, 0.889903, 0.994042, 1.28141, 1.58055" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0449879, 0.10823, 0.251902, 0.667706, 1.10199", \
-            "0.0447779, 0.108232, 0.251913, 0.6677, 1.10199", \
-            "0.0422355, 0.107405, 0.25185, 0.667737, 1.102", \
-            "0.0390228, 0.106878, 0.251962, 0.667929, 1.10214", \
-            "0.0403464, 0.107565, 0.252132, 0.668044, 1.10237" \
+            "0.0449749, 0.108216, 0.251916, 0.667687, 1.10198", \
+            "0.0449512, 0.108194, 0.251921, 0.66768, 1.10198", \
+            "0.0421462, 0.107417, 0.251829, 0.667742, 1.102", \
+            "0.0393332, 0.106852, 0.251937, 0.667913, 1.10213", \
+            "0.0404676, 0.107598, 0.252137, 0.668037, 1.10236" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.232505, 0.291376, 0.372903, 0.590686, 0.816951", \
-            "0.266809, 0.325635, 0.407162, 0.624954, 0.85122", \
-            "0.355801, 0.414786, 0.496306, 0.714103, 0.940362", \
-            "0.561074, 0.622335, 0.7049, 0.923249, 1.14979", \
-            "0.707026, 0.770945, 0.854586, 1.0731, 1.29963" \
+            "0.230893, 0.289599, 0.371094, 0.588887, 0.815151", \
+            "0.265267, 0.323966, 0.405456, 0.62326, 0.849523", \
+            "0.354265, 0.413152, 0.494639, 0.71243, 0.938692", \
+            "0.559945, 0.621183, 0.703711, 0.922057, 1.14861", \
+            "0.706074, 0.769926, 0.853538, 1.07205, 1.29857" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0338797, 0.0838579, 0.182824, 0.473367, 0.779121", \
-            "0.0338731, 0.0838716, 0.182823, 0.473366, 0.779111", \
-            "0.033555, 0.0838833, 0.18289, 0.473369, 0.779125", \
-            "0.0352978, 0.0862446, 0.18442, 0.474302, 0.779741", \
-            "0.0376823, 0.0886863, 0.186014, 0.47467, 0.780264" \
+            "0.0337759, 0.0837879, 0.182812, 0.473369, 0.779114", \
+            "0.033715, 0.083759, 0.182826, 0.473365, 0.779113", \
+            "0.0333012, 0.0838159, 0.182817, 0.473345, 0.779123", \
+            "0.0353905, 0.0861498, 0.184359, 0.474287, 0.779745", \
+            "0.0376766, 0.0886731, 0.18597, 0.474658, 0.780266" \
           );
         }
       }
@@ -247,44 +247,44 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.254152, 0.321484, 0.425335, 0.712596, 1.01165", \
-            "0.289949, 0.357309, 0.461162, 0.74847, 1.04752", \
-            "0.385163, 0.452687, 0.556438, 0.84375, 1.14284", \
-            "0.595165, 0.663042, 0.766789, 1.05377, 1.3529", \
-            "0.760202, 0.828464, 0.932256, 1.21921, 1.51816" \
+            "0.230978, 0.298375, 0.402228, 0.689478, 0.988533", \
+            "0.266719, 0.334141, 0.438019, 0.725305, 1.02435", \
+            "0.35176, 0.419338, 0.523143, 0.810446, 1.10952", \
+            "0.52211, 0.590097, 0.693832, 0.980834, 1.27991", \
+            "0.644907, 0.713208, 0.817017, 1.10398, 1.40293" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0392303, 0.106476, 0.251682, 0.667719, 1.10199", \
-            "0.0394163, 0.10645, 0.251665, 0.667735, 1.10201", \
-            "0.0397959, 0.10663, 0.25166, 0.66773, 1.10201", \
-            "0.0397092, 0.106641, 0.251537, 0.667506, 1.10188", \
-            "0.0405459, 0.106831, 0.251605, 0.667438, 1.10157" \
+            "0.0392549, 0.106571, 0.251714, 0.667721, 1.10201", \
+            "0.0390815, 0.106565, 0.251713, 0.667727, 1.10198", \
+            "0.0393079, 0.106664, 0.251724, 0.667696, 1.10197", \
+            "0.0402393, 0.106744, 0.251553, 0.667458, 1.10182", \
+            "0.0406215, 0.106875, 0.251675, 0.667415, 1.10153" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.297308, 0.35653, 0.438322, 0.656173, 0.88234", \
-            "0.332973, 0.392158, 0.473931, 0.6918, 0.917991", \
-            "0.427102, 0.486262, 0.568051, 0.78593, 1.01214", \
-            "0.639925, 0.699145, 0.781014, 0.999021, 1.22527", \
-            "0.810002, 0.869443, 0.951423, 1.16949, 1.39579" \
+            "0.270784, 0.329751, 0.411506, 0.629341, 0.855513", \
+            "0.306199, 0.365167, 0.446909, 0.66476, 0.890951", \
+            "0.39008, 0.449031, 0.530788, 0.748647, 0.97486", \
+            "0.562696, 0.621671, 0.703493, 0.921471, 1.14776", \
+            "0.689903, 0.749212, 0.831132, 1.04917, 1.27547" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0340417, 0.0838179, 0.182837, 0.473393, 0.779157", \
-            "0.0340053, 0.0837867, 0.182837, 0.473413, 0.779147", \
-            "0.0339585, 0.0837751, 0.182832, 0.473376, 0.77914", \
-            "0.0339679, 0.0839848, 0.183036, 0.473502, 0.779218", \
-            "0.0340374, 0.0843575, 0.183207, 0.47361, 0.77936" \
+            "0.0338606, 0.0836762, 0.182737, 0.47338, 0.77911", \
+            "0.0338786, 0.0836819, 0.182726, 0.473359, 0.779129", \
+            "0.0338528, 0.0836714, 0.182725, 0.473359, 0.77912", \
+            "0.033856, 0.0838907, 0.18293, 0.473557, 0.779259", \
+            "0.0338604, 0.0842324, 0.183111, 0.473624, 0.77936" \
           );
         }
       }
@@ -294,22 +294,22 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0428357, 0.0427872, 0.0429139, 0.0430231, 0.0430543", \
-            "0.0430408, 0.0429806, 0.0430984, 0.0432184, 0.0432532", \
-            "0.0492291, 0.0491963, 0.0492794, 0.049409, 0.0494608", \
-            "0.0730567, 0.0730355, 0.0731059, 0.0732115, 0.0732699", \
-            "0.098661, 0.0986195, 0.0986867, 0.0987863, 0.0988402" \
+            "0.0429146, 0.0428638, 0.0429882, 0.0430974, 0.0431286", \
+            "0.0431268, 0.0430649, 0.0431799, 0.0432999, 0.0433348", \
+            "0.0492862, 0.0492535, 0.0493369, 0.0494665, 0.0495183", \
+            "0.0731114, 0.0730856, 0.0731551, 0.0732607, 0.0733191", \
+            "0.0987362, 0.0986914, 0.0987562, 0.098857, 0.0989098" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0715962, 0.0717065, 0.0718265, 0.0719123, 0.0719365", \
-            "0.0723344, 0.0724506, 0.0725692, 0.0726568, 0.0726816", \
-            "0.0779965, 0.0781311, 0.0782457, 0.0783333, 0.0783591", \
-            "0.0938557, 0.0940008, 0.0941297, 0.0942267, 0.0942587", \
-            "0.110262, 0.110354, 0.110485, 0.110586, 0.11062" \
+            "0.0715146, 0.0716323, 0.0717531, 0.0718399, 0.0718644", \
+            "0.0722483, 0.0723722, 0.0724919, 0.0725803, 0.0726051", \
+            "0.077929, 0.0780583, 0.0781729, 0.078261, 0.0782872", \
+            "0.0938096, 0.0939499, 0.094077, 0.0941738, 0.0942059", \
+            "0.110222, 0.11031, 0.110439, 0.110539, 0.110573" \
           );
         }
       }
@@ -319,22 +319,22 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0501805, 0.050275, 0.050337, 0.0504751, 0.0505352", \
-            "0.0500626, 0.0501564, 0.0502217, 0.0503758, 0.0504323", \
-            "0.0519711, 0.0520535, 0.0520927, 0.0522468, 0.0523145", \
-            "0.0591723, 0.0593287, 0.0593807, 0.0594989, 0.0595786", \
-            "0.0662991, 0.066512, 0.0665811, 0.0666687, 0.0667314" \
+            "0.0490587, 0.0491542, 0.0492229, 0.0493562, 0.0494138", \
+            "0.0489853, 0.049077, 0.0491496, 0.0492977, 0.0493506", \
+            "0.0511902, 0.0512659, 0.0513087, 0.0514652, 0.0515303", \
+            "0.0583445, 0.0585192, 0.0585788, 0.0587018, 0.058779", \
+            "0.0659302, 0.0661497, 0.0662258, 0.066317, 0.066377" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0667567, 0.0669483, 0.0672046, 0.0674006, 0.0674473", \
-            "0.0665733, 0.0667561, 0.0670092, 0.0672125, 0.0672674", \
-            "0.0677691, 0.0679781, 0.0682394, 0.0684462, 0.0685116", \
-            "0.07469, 0.0748342, 0.075085, 0.0753029, 0.0753752", \
-            "0.082264, 0.0823812, 0.0826198, 0.0828731, 0.0829558" \
+            "0.0655106, 0.0657143, 0.065971, 0.0661608, 0.066205", \
+            "0.0652653, 0.0654625, 0.0657175, 0.0659173, 0.0659701", \
+            "0.0666299, 0.0668557, 0.0671188, 0.0673205, 0.0673821", \
+            "0.0734596, 0.0736416, 0.0738894, 0.0740978, 0.0741666", \
+            "0.0815037, 0.0816241, 0.0818614, 0.0821077, 0.0821871" \
           );
         }
       }

@@ -23,11 +23,11 @@ module rh_dlhq_1 (D, GATE, Q);
     assign Q = state;
 
     specify
-        (D => Q) = (0.301, 0.326);
-        (posedge GATE => (Q +: D)) = (0.357, 0.392);
-        $setuphold(negedge GATE, posedge D, 0.097, -0.056, notifier);
-        $setuphold(negedge GATE, negedge D, 0.169, -0.073, notifier);
-        $width(posedge GATE, 0.243, 0, notifier);
+        (D => Q) = (0.302, 0.324);
+        (posedge GATE => (Q +: D)) = (0.334, 0.365);
+        $setuphold(negedge GATE, posedge D, 0.097, -0.057, notifier);
+        $setuphold(negedge GATE, negedge D, 0.164, -0.069, notifier);
+        $width(posedge GATE, 0.212, 0, notifier);
     endspecify
 
 endmodule

@@ -6,8 +6,8 @@
 *.PININFO D:I GATE:I Q:O VDD:B VSS:B
 * gate buffer
 MP1 CLK_N GATE VDD VDD sg13_lv_pmos w=840.00n l=130.00n
-MN1 CLK_N GATE VSS VSS sg13_lv_nmos w=550.00n l=130.00n
-MP2 CLK_P CLK_N VDD VDD sg13_lv_pmos w=840.00n l=130.00n
+MN1 CLK_N GATE VSS VSS sg13_lv_nmos w=740.00n l=130.00n
+MP2 CLK_P CLK_N VDD VDD sg13_lv_pmos w=1.00u l=130.00n
 MN2 CLK_P CLK_N VSS VSS sg13_lv_nmos w=550.00n l=130.00n
 * data buffer
 * D_P has its own inverter of D, so it does not wait for the loaded D_N
