@@ -560,3 +560,61 @@ The Metal1 channel tracks sit at 0.39 um pitch (y = 1.555, 1.945 and
 2.335 um), not at the 0.34 um of the architecture, section 6.2, because a
 Via1 landing needs 0.21 um of Metal1. Three tracks still fit between the pad
 rows.
+
+7 Routing the flip-flop rows
+============================
+
+The first drafts of rh_dfrbpq_1 were placed and passed the crossing count but
+found no track assignment. The cases below were found while the draft in
+tests/cases/assembler/dfrbpq_draft.py was built, by running the track search
+with each change and by a pairwise search over every net's track outside the
+product. Table 8 lists each with its fix and cover.
+
+.. list-table:: Table 8. Flip-flop routing findings
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - No.
+     - Finding
+     - Fix and cover
+   * - 7.1
+     - An nMOS wider than 0.355 um raises its pad into the keep-out of the
+       lowest Metal1 track, and a pMOS wider than 0.355 um lowers its pad
+       into the highest. Above 0.745 um a pad also blocks the middle track,
+       which the access gates of both storage cells need (serious).
+     - Every flip-flop device is 0.74 um wide or less, the output pMOS
+       included, and CLK_N and CLK_P share the middle track, named in the
+       plan's TRACKS. Covered by tests/test_dfrbpq_schematic.py at both
+       corners and test_net_takes_the_track_the_plan_names.
+   * - 7.2
+     - When the pull-down pad of node X+1 and the pull-up pad of node X-1
+       share one rail column, the four nodes of a storage cell ask for a
+       cyclic order of their Metal3 tracks, which no assignment meets
+       (serious).
+     - The draft places each pull-up pMOS one contact off its pull-down.
+       Not covered by a test of its own.
+   * - 7.3
+     - A pad boxed in by risers on both sides has no way to Metal3, and a
+       pad run along the row may pass another gate and block its pad
+       (serious).
+     - Spare columns up to three contacts along the row, never past another
+       gate and never outside the net's span, with the contact straps as
+       obstacles: test_boxed_pad_takes_a_column_clear_of_risers,
+       test_boxed_pad_never_passes_another_gate_of_its_row,
+       test_spare_column_outside_the_span_is_not_used and
+       test_pad_keeps_m1_b_from_the_straps_of_other_nets.
+   * - 7.4
+     - Each net takes the first free pad site, so an assignment that every
+       pair of nets allows can still fail once a third net has taken a site
+       (serious, open).
+     - The search also tries the p-row sites first and the rail sites last
+       (test_site_orders_of_a_shared_pad). The draft still fails, and
+       test_flip_flop_draft_is_routed is a listed miss under
+       ``project:assembler:tracks``.
+   * - 7.5
+     - A pin run on the lowest or highest Metal1 track keeps two Metal3
+       tracks free over its length for the block's via stack, so a pin in
+       the middle of the flip-flop costs two of the eight Metal3 tracks
+       where the most nets cross (serious, open).
+     - Open. With its four pins the draft leaves no assignment that every
+       pair of nets allows. Under ``project:assembler:tracks``.
