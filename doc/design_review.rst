@@ -616,5 +616,6 @@ product. Table 8 lists each with its fix and cover.
        tracks free over its length for the block's via stack, so a pin in
        the middle of the flip-flop costs two of the eight Metal3 tracks
        where the most nets cross (serious, open).
-     - Open. With its four pins the draft leaves no assignment that every
-       pair of nets allows. Under ``project:assembler:tracks``.
+     - Open. With its four pins, and with the long nets that cross the
+       clock buffers kept on Metal3, the draft leaves no assignment that
+       every pair of nets allows. Under ``project:assembler:tracks``.
