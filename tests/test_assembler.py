@@ -8,7 +8,7 @@ import pytest
 
 from iterchain.kit import default_kit
 from iterchain.layout import row
-from iterchain.layout.assembler import PlanError, assemble, read_plan
+from iterchain.layout.assembler import PlanError, apply_tracks, assemble, read_plan
 from iterchain.layout.canvas import Canvas
 from iterchain.layout.devices import Strap, straps
 from iterchain.layout.pins import find_access, placement_offsets, run_length
@@ -375,10 +375,10 @@ def test_spare_column_a_step_inside_the_riser_space_is_not_offered(kit):
     assert spare_sites(kit, pad, risers, {"n": [1000], "p": []}) == [("n", 1000 - 3 * step)]
 
 
-def wiring_with_pad(kit, spare_x, straps_list=()):
+def wiring_with_pad(kit, spare_x):
     chan = channel(kit)
     pad = Pad("N", 1000, "n", ["MN1"], y=1110, spare=[("n", spare_x)])
-    wiring = Wiring(kit, chan, {"N": Net("N", pads=[pad])}, {}, straps_list)
+    wiring = Wiring(kit, chan, {"N": Net("N", pads=[pad])}, {})
     wiring.metal2.append(("X", (900, 0, 1100, row.ROW_HEIGHT)))
     return wiring, pad
 
@@ -397,12 +397,9 @@ def test_spare_column_outside_the_span_is_not_used(kit):
 def test_pad_keeps_m1_b_from_the_straps_of_other_nets(kit):
     chan = channel(kit)
     box = (900, 1005, 1100, 1215)
-    near = Strap("n", 1000, "X", 300, box[1] - kit.nm("M1_b") + kit.grid)
-    clear = Strap("n", 1000, "X", 300, box[1] - kit.nm("M1_b"))
-    assert not Wiring(kit, chan, {}, {}, [near]).clear([box], Wiring(kit, chan, {}, {}, [near]).metal1, "N",
-                                                       kit.nm("M1_b"))
-    assert Wiring(kit, chan, {}, {}, [clear]).clear([box], Wiring(kit, chan, {}, {}, [clear]).metal1, "N",
-                                                    kit.nm("M1_b"))
+    for top, expected in ((box[1] - kit.nm("M1_b") + kit.grid, False), (box[1] - kit.nm("M1_b"), True)):
+        wiring = Wiring(kit, chan, {}, {}, [Strap("n", 1000, "X", 300, top)])
+        assert wiring.clear([box], wiring.metal1, "N", kit.nm("M1_b")) is expected
 
 
 def shared_pad_wiring(kit):
@@ -433,8 +430,7 @@ def draft_requests(kit):
     strap_list = straps(kit, limits, chan, placement)
     nets = collect(kit, limits, chan, placement, strap_list)
     wanted = requests(kit, chan, nets, plan.pins, length)
-    for request in wanted:
-        request.fixed = plan.tracks.get(request.net, ())
+    apply_tracks(plan, chan, wanted)
     blocks = (metal1_blocks(kit, chan, strap_list, plan.pins, length), metal3_blocks(kit, chan, plan.pins, length))
     return plan, placement, chan, nets, wanted, strap_list, blocks
 

@@ -54,6 +54,19 @@ def check_names(plan, schematic, chan, width, length):
             raise PlanError(f"{plan.path}: pin {net} runs past the cell edge")
 
 
+def apply_tracks(plan, chan, wanted):
+    ranks = {net: index for index, net in enumerate(plan.tracks)}
+    for request in wanted:
+        request.fixed = plan.tracks.get(request.net, ())
+        request.rank = ranks.get(request.net, 0)
+    known = {request.net for request in wanted}
+    for net, (layer, index) in plan.tracks.items():
+        if net not in known:
+            raise PlanError(f"{plan.path}: TRACKS names {net}, which needs no track")
+        if not 1 <= index <= len(chan.metal1 if layer == "Metal1" else chan.metal3):
+            raise PlanError(f"{plan.path}: {net} asks for {layer} track {index}, which the channel lacks")
+
+
 # -----------------------------------------------------------------------------
 # Steps in order
 # -----------------------------------------------------------------------------
@@ -77,16 +90,7 @@ def assemble(kit, plan_path, schematic_path=None):
 
     # track assignment
     wanted = requests(kit, chan, nets, plan.pins, length)
-    ranks = {net: index for index, net in enumerate(plan.tracks)}
-    for request in wanted:
-        request.fixed = plan.tracks.get(request.net, ())
-        request.rank = ranks.get(request.net, 0)
-    known = {request.net for request in wanted}
-    for net, (layer, index) in plan.tracks.items():
-        if net not in known:
-            raise PlanError(f"{plan.path}: TRACKS names {net}, which needs no track")
-        if not 1 <= index <= len(chan.metal1 if layer == "Metal1" else chan.metal3):
-            raise PlanError(f"{plan.path}: {net} asks for {layer} track {index}, which the channel lacks")
+    apply_tracks(plan, chan, wanted)
     blocks1 = metal1_blocks(kit, chan, strap_list, plan.pins, length)
     blocks3 = metal3_blocks(kit, chan, plan.pins, length)
     spans = {request.net: (request.low, request.high) for request in wanted}
