@@ -13,8 +13,9 @@ from iterchain.layout.canvas import Canvas
 from iterchain.layout.devices import Strap, straps
 from iterchain.layout.pins import find_access, placement_offsets, run_length
 from iterchain.layout.placement import place
-from iterchain.layout.routing import (Net, Pad, Wiring, collect, metal1_blocks, metal3_blocks, preferred_tracks,
-                                      requests, riser_boxes, spare_sites)
+from iterchain.layout.plan import PinRun
+from iterchain.layout.routing import (Net, Pad, Wiring, collect, crowded_sites, metal1_blocks, metal3_blocks, pad_sites,
+                                      preferred_tracks, requests, riser_boxes, spare_sites, tap_x)
 from iterchain.layout.rules import LayoutRuleError, check_layout, check_rail_band
 from iterchain.layout.tracks import Request, assign_tracks, channel, count_crossings, rail_band
 from iterchain.schematic import SchematicError, read_schematic
@@ -224,11 +225,15 @@ def test_pin_that_is_not_a_port_is_refused(kit):
         assemble(kit, CASES / "pin_not_port.py")
 
 
-def test_pin_run_at_the_cell_edge_keeps_its_net_inside_the_cell(kit):
-    # A long pin net tries Metal3 first, but a tap left of a run at x = 0
-    # would fall outside the cell, so the net stays on its Metal1 track
+def test_pin_run_at_the_cell_edge_drops_towards_its_gates(kit):
+    # A long pin net takes Metal3 first. A run at x = 0 lies left of every
+    # gate of its net, so its tap is right of the run, inside the cell, and
+    # the net's Metal3 keeps Mn_b from the run's access stacks.
     layout = assemble(kit, CASES / "pin_edge.py")
-    assert layout.tracks["A"] == ("Metal1", 1)
+    assert layout.tracks["A"][0] == "Metal3"
+    run_end = run_length(kit)
+    metal3 = [box for box in layout.canvas.on("Metal3") if box.net == "A"]
+    assert min(box.x0 for box in metal3) >= run_end + kit.nm("Mn_b")
     assert min(box.x0 for box in layout.canvas.on("Metal2")) >= 0
 
 
@@ -402,25 +407,109 @@ def test_pad_keeps_m1_b_from_the_straps_of_other_nets(kit):
         assert wiring.clear([box], wiring.metal1, "N", kit.nm("M1_b")) is expected
 
 
+def test_metal2_beside_another_nets_riser_keeps_mn_b(kit):
+    chan = channel(kit)
+    riser = (900, 500, 1100, 2000)
+    for gap, expected in ((kit.nm("Mn_b") - kit.grid, False), (kit.nm("Mn_b"), True)):
+        box = (1100 + gap, 500, 1300 + gap, 2000)
+        for first, second in ((riser, box), (box, riser)):
+            wiring = Wiring(kit, chan, {}, {})
+            wiring.metal2.append(("X", first))
+            assert wiring.clear([second], wiring.metal2, "N", kit.nm("Mn_b")) is expected
+
+
 def shared_pad_wiring(kit):
     chan = channel(kit)
     pad = Pad("N", 1000, "both", ["MN1", "MP1"], y=1110, y_p=2780, rails=[("n", 745), ("p", 745)])
     return Wiring(kit, chan, {"N": Net("N", pads=[pad])}, {}), pad
 
 
-@pytest.mark.parametrize("variant, site", [(0, ("n", 745)), (1, ("p", 745)), (2, ("n", 1000))])
+@pytest.mark.parametrize("variant, site", [(0, ("n", 745)), (1, ("p", 745)), (2, ("n", 1000)), ((0, 3), ("p", 1000))])
 def test_site_orders_of_a_shared_pad(kit, variant, site):
     wiring, pad = shared_pad_wiring(kit)
-    assert wiring.variants("N") == [0, 1, 2]
+    assert wiring.variants("N") == [0, 1, 2, (0, 1), (0, 2), (0, 3)]
     assert wiring.place(Request("N", 500, 1500), "Metal3", 5, variant)
     assert wiring.sites[id(pad)][:2] == site
+
+
+class Contacts:
+    # placement stand-in that has only the contacts of each row
+    def __init__(self, items):
+        self.items = items
+
+    def contacts(self, side):
+        return [item for item in self.items if item.row == side]
+
+
+def test_site_beside_another_nets_riser_is_tried_last(kit):
+    # Two columns away from the gate, not one, a riser of X leaves the rail
+    # site clear and crowds the gate's own column.
+    pitch = kit.nm("Mn_a") + kit.nm("Mn_b")
+    pad = Pad("N", 1000, "n", ["MN1"], y=1110, rails=[("n", 745)])
+    for x, crowded in ((1000 + pitch - kit.grid, {1000}), (1000 + pitch, set())):
+        item = Strap("p", x, "X", 0, 0)
+        pad.crowded = crowded_sites(kit, pad, Contacts([item]))
+        assert pad.crowded == crowded
+    pad.crowded = {745}
+    assert pad_sites(pad) == [("n", 1000), ("n", 745)]
+
+
+def test_rail_contacts_do_not_crowd_a_site(kit):
+    pad = Pad("N", 1000, "n", ["MN1"], y=1110, rails=[("n", 745)])
+    item = Strap("n", 745, "VSS", 0, 0)
+    assert crowded_sites(kit, pad, Contacts([item])) == set()
+
+
+def pin_net_wiring(kit):
+    # pin A runs at the left end and its gate is far to the right
+    chan = channel(kit)
+    pad = Pad("A", 5000, "n", ["MN1"], y=1110, rails=[("n", 4745)])
+    runs = {"A": PinRun("A", 90, 2)}
+    return Wiring(kit, chan, {"A": Net("A", pads=[pad])}, runs), runs["A"]
+
+
+def test_run_left_of_its_gates_taps_from_the_right(kit):
+    wiring, run = pin_net_wiring(kit)
+    step = kit.nm("Mn_a") + kit.nm("Mn_b")
+    first = tap_x(kit, run, run_length(kit), right=True)
+    assert first > run.start + run_length(kit)
+    assert wiring.find_tap("A", run, channel(kit).metal3[0], []) == first
+    assert wiring.find_tap("A", run, channel(kit).metal3[0], [], skip=1) == first + step
+    assert ("tap", 1) in wiring.variants("A")
+
+
+def test_pad_site_beside_its_own_tap_is_passed_over(kit):
+    # the rail site 0.2 um from the tap would put two risers and two Via2 of
+    # one net closer than Mn_b and Vn_b, so the gate's own column is taken
+    chan = channel(kit)
+    run = PinRun("A", 90, 2)
+    first = tap_x(kit, run, run_length(kit), right=True)
+    pad = Pad("A", first + 455, "n", ["MN1"], y=1110, rails=[("n", first + 200)])
+    wiring = Wiring(kit, chan, {"A": Net("A", pads=[pad])}, {"A": run})
+    assert wiring.place(Request("A", 90, first + 700), "Metal3", len(chan.metal3))
+    assert wiring.sites[("tap", "A")] == first
+    assert wiring.sites[id(pad)][:2] == ("n", first + 455)
+
+
+def test_pin_net_metal3_stays_off_its_run(kit):
+    # a pad site over the run, on a Metal3 track beside the run's track, is
+    # not taken; one a step past the run's keep-out is
+    wiring, run = pin_net_wiring(kit)
+    chan = channel(kit)
+    near = min(chan.metal3, key=lambda y: abs(y - chan.metal1[run.track - 1]))
+    blocked = wiring.over_run(run, "Metal3", near)
+    cap, spacing = kit.nm("V1_a") // 2 + kit.nm("V1_c1"), kit.nm("Mn_b")
+    edge = run.start + run_length(kit) + spacing + cap
+    assert blocked(edge - kit.grid) and not blocked(edge)
+    assert not wiring.over_run(run, "Metal3", chan.metal3[-1])(run.start + 100)
+    assert not wiring.over_run(run, "Metal1", near)(run.start + 100)
 
 
 # -----------------------------------------------------------------------------
 # rh_dfrbpq_1 draft
 # -----------------------------------------------------------------------------
 
-FLOP = Path(__file__).parents[1] / "cells" / "rh_dfrbpq_1" / "rh_dfrbpq_1.spice"
+FLOP = CASES / "dfrbpq_draft.spice"
 
 
 def draft_requests(kit):
@@ -443,13 +532,13 @@ def test_flip_flop_draft_fits_its_area_and_the_crossing_count(kit):
 
 
 @pytest.mark.xfail(strict=True, raises=PlanError,
-                   reason="listed miss project:assembler:tracks, no track assignment leaves room for every pad")
+                   reason="listed miss project:assembler:dense_draft, no track assignment found for the draft")
 def test_flip_flop_draft_is_routed(kit):
     plan, _, chan, nets, wanted, strap_list, (blocks1, blocks3) = draft_requests(kit)
     wiring = Wiring(kit, chan, nets, plan.pins, strap_list)
     wiring.keep_clear(plan.pins, run_length(kit))
     assign_tracks(plan.cell, wanted, len(chan.metal1), len(chan.metal3), kit.nm("M1_b"), kit.nm("Mn_b"),
-                  blocks1, blocks3, preferred_tracks(chan, nets), wiring, budget=1000)
+                  blocks1, blocks3, preferred_tracks(chan, nets), wiring, budget=200)
 
 
 # -----------------------------------------------------------------------------

@@ -6,13 +6,9 @@ import klayout.db as db
 
 from iterchain.layout import row
 from iterchain.layout.plan import PlanError
-from iterchain.layout.routing import BLOCK_PITCH
+from iterchain.layout.routing import BLOCK_PITCH, run_length
 
 PLACEMENTS = 7
-
-
-def run_length(kit):
-    return 2 * (kit.nm("V1_a") // 2 + kit.nm("V1_c1")) + BLOCK_PITCH
 
 
 def placement_offsets():

@@ -19,10 +19,29 @@ def um(value):
     return f"{value / 1000:.3f}"
 
 
-def tap_x(kit, run):
+def run_length(kit):
+    # a pin's Metal1 run: one block track pitch plus a Via1 with its endcaps
+    return 2 * (kit.nm("V1_a") // 2 + kit.nm("V1_c1")) + BLOCK_PITCH
+
+
+def tap_x(kit, run, length=0, right=False):
     # a pin routed on Metal3 drops to its run just outside the run's Mn_b
     # keep-out, where the end of its own Metal3 leaves the run clear
-    return run.start - kit.nm("Vn_a") // 2 - kit.nm("Vn_c1") - kit.nm("Mn_b")
+    reach = kit.nm("Vn_a") // 2 + kit.nm("Vn_c1") + kit.nm("Mn_b")
+    return run.start + length + reach if right else run.start - reach
+
+
+def taps_right(net, run, length):
+    # a run left of every terminal of its net drops from the right, towards
+    # them, so a run at the cell's left end keeps its tap inside the cell
+    return run.start + length < min(net.xs() + [x for pad in net.pads for _, x in pad.rails])
+
+
+def segment(channel, run, length, tap, track):
+    # the Metal1 from a tap to its pin run
+    low, high = (run.start + length, tap + channel.strap_half) if tap > run.start else (tap - channel.strap_half,
+                                                                                     run.start)
+    return (low, track - channel.landing_half, high, track + channel.landing_half)
 
 
 @dataclass
@@ -39,6 +58,7 @@ class Pad:
     poly_low: int = 0
     poly_high: int = 0
     spare: list = field(default_factory=list)
+    crowded: set = field(default_factory=set)
 
 
 @dataclass
@@ -122,7 +142,19 @@ def collect(kit, limits, channel, placement, straps):
         for pad in net.pads:
             pad.poly_low, pad.poly_high = poly_bounds(kit, placement.activ, pad.x)
             pad.spare = spare_sites(kit, pad, risers, gates)
+            pad.crowded = crowded_sites(kit, pad, placement)
     return nets
+
+
+def crowded_sites(kit, pad, placement):
+    # A site with another net's contact column within a Metal2 pitch is tried
+    # last: that contact's riser will cross the pad's riser unless their
+    # tracks keep them apart in y.
+    pitch = kit.nm("Mn_a") + kit.nm("Mn_b")
+    columns = [(item.x, item.net) for side in RAILS for item in placement.contacts(side)
+               if item.net not in RAILS.values()]
+    return {x for _, x in pad_sites(pad)
+            if any(abs(x - other) < pitch and not (other == x and net == pad.net) for other, net in columns)}
 
 
 def spare_sites(kit, pad, risers, gates):
@@ -156,7 +188,8 @@ def pad_sites(pad):
     # rail contact beside the gate, because the contacts on either side of a
     # gate mostly carry Metal2 risers.
     rows = ["n", "p"] if pad.row == "both" else [pad.row]
-    return pad.rails + [(side, pad.x) for side in rows] + pad.spare
+    sites = pad.rails + [(side, pad.x) for side in rows] + pad.spare
+    return sorted(sites, key=lambda site: site[1] in pad.crowded)
 
 
 def requests(kit, channel, nets, runs, run_length):
@@ -169,10 +202,11 @@ def requests(kit, channel, nets, runs, run_length):
         low, high = min(xs) - channel.strap_half, max(xs) + channel.strap_half
         if run:
             low, high = min(low, run.start), max(high, run.start + run_length)
+        tap = 0
+        if run and not taps_right(net, run, run_length):
+            tap = tap_x(kit, run) - (TAP_TRIES - 1) * (kit.nm("Mn_a") + kit.nm("Mn_b")) - channel.strap_half
         items.append(Request(net.name, low, high, track=run.track if run else 0,
-                             urgent=sum(not pad.rails for pad in net.pads),
-                             tap=tap_x(kit, run) - (TAP_TRIES - 1) * (kit.nm("Mn_a") + kit.nm("Mn_b"))
-                             - channel.strap_half if run else 0))
+                             urgent=sum(not pad.rails for pad in net.pads), tap=tap))
     return items
 
 
@@ -263,6 +297,7 @@ class Wiring:
         self.channel = channel
         self.nets = nets
         self.runs = runs or {}
+        self.length = run_length(kit)
         self.metal2 = []
         self.metal1 = [(strap.net, (strap.x - channel.strap_half, strap.bottom, strap.x + channel.strap_half,
                                     strap.top)) for strap in straps]
@@ -299,38 +334,67 @@ class Wiring:
             self.metal2.append(("", (run.start + cap - half, y - cap, run.start + length - cap + half, y + cap)))
 
     def clear(self, boxes, placed, net, spacing):
+        if not boxes:
+            return True
+        low = min(box[0] for box in boxes) - spacing
+        high = max(box[2] for box in boxes) + spacing
+        near = [(other_net, other) for other_net, other in placed
+                if other[0] < high and low < other[2] and other_net != net]
         for box in boxes:
-            for other_net, other in placed:
-                if other_net != net and not apart(box, other, spacing):
+            for other_net, other in near:
+                if other[0] >= box[2] + spacing or box[0] >= other[2] + spacing:
+                    continue
+                if other[1] >= box[3] + spacing or box[1] >= other[3] + spacing:
+                    continue
+                if not apart(box, other, spacing):
                     self.conflict = (net, box, other_net, other)
                     return False
         return True
 
-    def find_tap(self, name, run, y, metal2):
-        # the first Metal2 slot left of the run that clears the cell's Metal2,
-        # away from every contact column, whose riser may come later
+    def find_tap(self, name, run, y, metal2, skip=0):
+        # the first Metal2 slot beside the run, on the side of the net's
+        # terminals, that clears the cell's Metal2, away from every contact
+        # column, whose riser may come later
         step = self.kit.nm("Mn_a") + self.kit.nm("Mn_b")
         track = self.channel.metal1[run.track - 1]
         contacts = {strap.x for net in self.nets.values() for strap in net.straps}
         half = self.kit.nm("Mn_a") // 2
+        right = taps_right(self.nets[name], run, self.length)
         for index in range(TAP_TRIES):
-            x = tap_x(self.kit, run) - index * step
-            if x - half < 0:
+            x = tap_x(self.kit, run, self.length, right) + (index * step if right else -index * step)
+            if x - half < 0 or (right and x + half > min(self.nets[name].xs())):
                 break
             if any(abs(x - other) < step for other in contacts):
                 continue
             risers = riser_boxes(self.kit, x, [track, y])
-            segment = (x - self.channel.strap_half, track - self.channel.landing_half, run.start,
-                       track + self.channel.landing_half)
             if (self.clear(risers, self.metal2 + [(name, box) for box in metal2], name, self.kit.nm("Mn_b"))
-                    and self.clear([segment], self.metal1, name, self.kit.nm("M1_b"))):
-                return x
+                    and self.clear([segment(self.channel, run, self.length, x, track)], self.metal1, name,
+                                   self.kit.nm("M1_b"))):
+                if not skip:
+                    return x
+                skip -= 1
         return None
 
+    def over_run(self, run, layer, y):
+        # A pin's own Metal3 must also keep Mn_b from the access stacks on its
+        # run, so no Via2 of the net lands over the run on a track near it.
+        if not run or layer != "Metal3":
+            return lambda x: False
+        kit = self.kit
+        cap, spacing = kit.nm("V1_a") // 2 + kit.nm("V1_c1"), kit.nm("Mn_b")
+        if abs(y - self.channel.metal1[run.track - 1]) >= 2 * self.channel.metal3_half + spacing:
+            return lambda x: False
+        return lambda x: run.start - spacing - cap < x < run.start + self.length + spacing + cap
+
     def variants(self, name):
-        # pad site orders worth trying: rails first, p row first, rails last
+        # pad site orders worth trying: rails first, p row first, rails last,
+        # then one pad at a time moved to each of its other sites, since a
+        # site clear now may be the one that a later net's riser needs
         pads = self.nets[name].pads
-        return [0] + [1] * any(pad.row == "both" for pad in pads) + [2] * any(pad.rails for pad in pads)
+        moves = [(index, choice) for index, pad in enumerate(pads) for choice in range(1, len(pad_sites(pad)))]
+        # a pin net may also drop to its run at a later clear slot
+        taps = [("tap", skip) for skip in range(1, TAP_TRIES)] if name in self.runs else []
+        return [0] + [1] * any(pad.row == "both" for pad in pads) + [2] * any(pad.rails for pad in pads) + moves + taps
 
     def place(self, request, layer, track, variant=0):
         kit, channel = self.kit, self.channel
@@ -347,19 +411,21 @@ class Wiring:
         for x, vias in groups.items():
             metal2 += riser_boxes(kit, x, vias + [y])
         run = self.runs.get(name)
+        blocked = self.over_run(run, layer, y)
+        if any(blocked(x) for x in groups):
+            return False
         if run and layer == "Metal3":
-            tap = self.find_tap(name, run, y, metal2)
+            tap = self.find_tap(name, run, y, metal2, variant[1] if isinstance(variant, tuple) and variant[0] == "tap"
+                                else 0)
             if tap is None:
                 return False
             metal2 += riser_boxes(kit, tap, [channel.metal1[run.track - 1], y])
-            track = channel.metal1[run.track - 1]
-            metal1.append((tap - channel.strap_half, track - channel.landing_half, run.start,
-                           track + channel.landing_half))
+            metal1.append(segment(channel, run, self.length, tap, channel.metal1[run.track - 1]))
             sites[("tap", name)] = tap
 
         reach = {}
         spacing = kit.nm("Gat_b")
-        for pad in net.pads:
+        for index, pad in enumerate(net.pads):
             if layer == "Metal1":
                 # Gat_d from every Activ nearby also keeps the contact Cnt_e from its own
                 if not pad.poly_low <= y <= pad.poly_high:
@@ -378,9 +444,14 @@ class Wiring:
                 order = [site for site in order if site[0] == "p"] + [site for site in order if site[0] == "n"]
             elif variant == 2:
                 order = order[len(pad.rails):] + order[:len(pad.rails)]
+            elif isinstance(variant, tuple) and variant[0] == index:
+                order = [order[variant[1]]] + order[:variant[1]] + order[variant[1] + 1:]
             for side, x in order:
                 # a spare column outside the net's span would stretch its track
-                if not request.low + channel.strap_half <= x <= request.high - channel.strap_half:
+                if not request.low + channel.strap_half <= x <= request.high - channel.strap_half or blocked(x):
+                    continue
+                # own risers merge only in one column
+                if ("tap", name) in sites and 0 < abs(x - sites[("tap", name)]) < kit.nm("Mn_a") + kit.nm("Mn_b"):
                     continue
                 pad_y = pad.y_p if pad.row == "both" and side == "p" else pad.y
                 box = pad_box(kit, channel, pad, x, pad_y)
@@ -534,7 +605,7 @@ class Router:
         add("Metal1", run.start, track - half, run.start + self.run_length, track + half, net)
         if layer == "Metal3":
             x = self.sites[("tap", net)]
-            add("Metal1", x - cap, track - half, run.start, track + half, net)
+            add("Metal1", *segment(self.channel, run, self.run_length, x, track), net)
             self.riser(net, x, [track], y)
             self.cut("Via1", x, track, net)
             self.cut("Via2", x, y, net)

@@ -192,6 +192,19 @@ def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, me
         for layer, track in choices(request):
             yield layer, track, 0
 
+    # Where one site each is not enough, the fewest-first search also moves
+    # one pad, or the tap of a pin net, to each of its other sites. The
+    # depth-first search leaves these out, since they would fill its budget
+    # below an early mistake.
+    def moved(request):
+        yield from varied(request)
+        moves = [variant for variant in (wiring.variants(request.net) if wiring else [])
+                 if isinstance(variant, tuple)]
+        for layer, track in choices(request):
+            if layer == "Metal3":
+                for variant in moves:
+                    yield layer, track, variant
+
     # depth-first over the nets, each trying Metal1 before Metal3, with the
     # wiring checked at every step
     def search(index):
@@ -221,7 +234,11 @@ def assign_tracks(cell, requests, metal1_count, metal3_count, metal1_spacing, me
     if not search(0):
         request = deepest[1]
         if tries[0] > budget and wiring:
-            return assign_fewest_first(cell, requests, plain, fits, wiring, budget)
+            # one pad site each first, then with pads and taps moved
+            try:
+                return assign_fewest_first(cell, requests, plain, fits, wiring, budget)
+            except PlanError:
+                return assign_fewest_first(cell, requests, moved, fits, wiring, budget)
         if tries[0] > budget:
             raise PlanError(f"{cell}: track search stopped after {budget} tries, deepest at {request.net}")
         if request.track:
@@ -257,13 +274,17 @@ def assign_fewest_first(cell, requests, choices, fits, wiring, budget, restarts=
         return min(request.low, request.tap or request.low) - REACH, request.high + REACH
 
     def options(request):
-        found = []
+        # variants that give the same pad sites are one option
+        found, seen = [], set()
         for layer, track, variant in choices(request):
             if not fits(request, layer, track, placed[layer]):
                 continue
             mark = wiring.mark()
             if wiring.place(request, layer, track, variant):
-                found.append((layer, track, variant))
+                sites = (layer, track, tuple(sorted(map(str, wiring.sites.items()))))
+                if sites not in seen:
+                    seen.add(sites)
+                    found.append((layer, track, variant))
             wiring.undo(mark)
         return found
 
