@@ -100,9 +100,10 @@ Table 1 lists the findings of the first review.
      - The count is covered. It is tested in tests/test_assembler.py, where
        a plan one track past the limit is refused and a plan exactly at it is
        drawn, and every cell plan goes through it before it is drawn. The
-       assembler routes crossing nets on Metal3 alone, which offers 7 tracks
-       on the 0.48 um grid, so the flip-flops do not fit yet. Pending:
-       ``project:assembler:tracks``.
+       dense assembler routes crossing nets on three Metal1 channel tracks
+       and eight Metal3 tracks, and rh_dfrbpq_1 is drawn with at most ten
+       nets across any x, its nodes not interleaved (section 7).
+       rh_ddfrbpq_1 is not built (``project:cell:rh_ddfrbpq_1``).
    * - 6
      - Datasheets built from signoff's report
      - serious
@@ -294,12 +295,13 @@ bracketed by eight bisection steps between 0 and 100 fC. The fix with separate
 inverters holds the 100 fC hit. Until the cells are built the case stays on
 ``project:review2:reset_node_hit``.
 
-The rh_dfrbpq_1 schematic takes the fix with two inverters. RST_A pulls MA and
-SA, RST_C pulls MC and SC, so each storage cell has its two pull-downs on
-separate inverters and a hit on either output disturbs one node of each cell.
-tests/test_dfrbpq_schematic.py hits both outputs with 100 fC, with CLK stopped
-high and low and with Q at 1 and 0, at tt and ss, and every case recovers. The
-extracted cell and its binding testbench do not exist yet, so the row stays
+The rh_dfrbpq_1 schematic takes the fix with one inverter for each of its four
+reset pull-downs: RST_A and RST_C in the master, RST_SA and RST_SC in the
+slave, each placed beside its pull-down, so a hit on one output disturbs one
+node of one storage cell. tests/test_dfrbpq_schematic.py hits all four outputs
+with 100 fC, with CLK stopped high and low and with Q at 1 and 0, at tt and
+ss, and every case recovers. The cell is drawn and passes lvs, but its binding
+SEU testbench on the extracted netlist does not exist yet, so the row stays
 open.
 
 2.2 Configuration register enable hold
@@ -356,7 +358,9 @@ or A2. A3 has the three faults that Table 4 lists.
      - Count and route Metal1 tracks between the pad rows and over the
        diffusions together with Metal3, and run the crossing count on every
        cell plan before it is merged.
-     - Not fixed. Pending: ``project:assembler:tracks``.
+     - Fixed by the dense assembler (section 6). rh_dfrbpq_1 is drawn and
+       passes drc, lvs and logic in signoff; rh_ddfrbpq_1 is not built
+       (``project:cell:rh_ddfrbpq_1``).
    * - 3.2
      - With one 0.48 um column for every contact and gate, the n row of
        rh_dfrbpq_1 (about 32 nMOS in at least four diffusion strips) needs
@@ -365,8 +369,9 @@ or A2. A3 has the three faults that Table 4 lists.
      - serious
      - Draw gates at the least contacted pitch (0.51 um) and keep only the
        pin columns on the 0.48 um grid.
-     - Not fixed. rh_dlhq_1 meets its goal (58.06 um2 against 77.1 um2).
-       Pending: ``project:assembler:pitch``.
+     - Fixed by the dense assembler (section 6). rh_dlhq_1 meets its goal
+       (61.69 um2 against 77.1 um2). rh_dfrbpq_1 is 150.60 um2 against
+       122.5 um2 (``rhcells:goals:rh_dfrbpq_1.area_um2``, section 7).
    * - 3.3
      - The crossing count allows 7 nets at a column, and a pin in such a
        column is left with no room for a Via2 and Via3 landing.
@@ -518,8 +523,8 @@ lists each with the test or run that covers it and what is still open.
        strip cases at the limit and 5 nm under it in tests/test_assembler.py,
        and signoff's drc, lvs and abutment on rh_dlhq_1. The latch, with
        the pMOS access devices of section 5, misses its 24 sites by ten, and
-       rh_dfrbpq_1 is not drawn (project:assembler:latch_sites,
-       project:assembler:tracks).
+       rh_dfrbpq_1 is drawn in 83 sites against 48 (project:assembler:latch_sites,
+       rhcells:goals:rh_dfrbpq_1.area_um2).
    * - 17
      - Metal1 joins cut the Metal1 channel
      - Metal2 drain joins and risers, interval colouring on the three Metal1
@@ -527,9 +532,9 @@ lists each with the test or run that covers it and what is still open.
        test_nets_filling_the_metal1_tracks_take_no_metal3,
        test_one_net_more_overflows_to_metal3,
        test_one_net_past_both_layers_is_refused_naming_x_and_layer,
-       test_nets_whose_spans_touch_never_share_a_track. The flip-flop needs a
-       fourth Metal1 net across the cell with the present pads, which is
-       still open (project:assembler:tracks).
+       test_nets_whose_spans_touch_never_share_a_track. rh_dfrbpq_1 is routed
+       with its pins at the cell ends (section 7); the denser draft is not
+       (project:assembler:dense_draft).
    * - 18
      - No room for a gate pad between two risers
      - test_wide_gate_pad_is_kept_off_a_track_beside_its_activ and
@@ -566,9 +571,10 @@ rows.
 
 The first drafts of rh_dfrbpq_1 were placed and passed the crossing count but
 found no track assignment. The cases below were found while the draft in
-tests/cases/assembler/dfrbpq_draft.py was built, by running the track search
-with each change and by a pairwise search over every net's track outside the
-product. Table 8 lists each with its fix and cover.
+tests/cases/assembler/dfrbpq_draft.py and the drawn plan were built, by
+running the track search with each change and by a pairwise search over every
+net's track in scratch scripts outside the product, which are not committed.
+Table 8 lists each with its fix and cover.
 
 .. list-table:: Table 8. Flip-flop routing findings
    :header-rows: 1
@@ -606,16 +612,43 @@ product. Table 8 lists each with its fix and cover.
    * - 7.4
      - Each net takes the first free pad site, so an assignment that every
        pair of nets allows can still fail once a third net has taken a site
-       (serious, open).
-     - The search also tries the p-row sites first and the rail sites last
-       (test_site_orders_of_a_shared_pad). The draft still fails, and
+       (serious).
+     - A site beside another net's contact column is tried last, and the
+       fewest-first search also moves one pad, or the tap of a pin net, to
+       each of its other sites: test_site_orders_of_a_shared_pad,
+       test_site_beside_another_nets_riser_is_tried_last and
+       test_run_left_of_its_gates_taps_from_the_right. rh_dfrbpq_1 is routed
+       this way. The 66-site draft still fails, and
        test_flip_flop_draft_is_routed is a listed miss under
-       ``project:assembler:tracks``.
+       ``project:assembler:dense_draft``.
    * - 7.5
      - A pin run on the lowest or highest Metal1 track keeps two Metal3
        tracks free over its length for the block's via stack, so a pin in
        the middle of the flip-flop costs two of the eight Metal3 tracks
-       where the most nets cross (serious, open).
-     - Open. With its four pins, and with the long nets that cross the
-       clock buffers kept on Metal3, the draft leaves no assignment that
-       every pair of nets allows. Under ``project:assembler:tracks``.
+       where the most nets cross (serious).
+     - The rh_dfrbpq_1 plan puts D, CLK and RESET_B at the left end and Q at
+       the right end, and a run left of every terminal of its net taps from
+       the right. Covered by drc, lvs and logic of rh_dfrbpq_1 in signoff and
+       test_pin_run_at_the_cell_edge_drops_towards_its_gates. It costs the
+       cell about five sites at its left end.
+   * - 7.6
+     - The first tap right of a run stood 0.21 um from a rail pad site of
+       its own net, and the two Metal2 risers and Via2 of one net broke
+       Mn_b and Vn_b in the assembler's own rule check (serious).
+     - A pad site within a Metal2 pitch of its own net's tap is passed
+       over: test_pad_site_beside_its_own_tap_is_passed_over.
+   * - 7.7
+     - A pin net's own Metal3 over its run left no access point clear of
+       Metal3 in one of the seven placements, because the run's Metal3
+       blocks exempt the pin's own net (serious).
+     - A net's own Via2 sites and contacts stay Mn_b and an endcap from its
+       run on the Metal3 tracks beside the run:
+       test_pin_net_metal3_stays_off_its_run and
+       test_pin_run_at_the_cell_edge_drops_towards_its_gates.
+   * - 7.8
+     - Two reset inverters, each driving one pull-down in both storage
+       cells, put RST_A and RST_C across the whole cell, one net more than
+       the tracks allow where the storage nodes cross (moderate).
+     - One inverter for each reset pull-down, beside it, so only RESET_B
+       crosses: tests/test_dfrbpq_schematic.py hits all four outputs at both
+       corners, and the crossing count of rh_dfrbpq_1 passes in ``make``.

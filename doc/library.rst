@@ -56,7 +56,7 @@ sg13g2_dfrbp_1 (52.62 um2), the reference chain of the die.
 cell          function                                   pins                     storage  kit counterpart (area um2)  state
 ============  =========================================  =======================  =======  ==========================  ==================
 rh_dlhq_1     latch, transparent while GATE is high      D GATE Q                 1        sg13g2_dlhq_1 (30.84)       drawn, in sign-off
-rh_dfrbpq_1   rising-edge flip-flop, asynchronous reset  CLK D RESET_B Q          2        sg13g2_dfrbpq_1 (48.99)     not built
+rh_dfrbpq_1   rising-edge flip-flop, asynchronous reset  CLK D RESET_B Q          2        sg13g2_dfrbpq_1 (48.99)     drawn, in sign-off
 rh_sdfrbpq_1  scan flip-flop, SCE selects SCD            CLK D SCD SCE RESET_B Q  2        sg13g2_sdfrbpq_1 (63.50)    not built
 rh_ddfrbpq_1  duplicated flip-flop                       CLK D0 D1 RESET_B Q0 Q1  2        none                        not built
 rh_dfrbpq_2   rh_dfrbpq_1 with double output drive       CLK D RESET_B Q          2        sg13g2_dfrbpq_2 (50.80)     not built
@@ -71,7 +71,31 @@ rh_dlhq_1 has its layout, schematic, LEF, Liberty at both corners and a
 Verilog model with specify delays, and is in sign-off for drc, abutment, lvs,
 lef, original, pex, logic, liberty, arcs and its geometry rows. Its
 characterisation and a comparison with sg13g2_dlhq_1 are given in
-doc/characterisation.rst.
+doc/characterisation.rst. rh_dfrbpq_1 has its layout, schematic, LEF and a
+function-only Verilog model, and is in sign-off for drc, abutment, lvs, lef,
+original, pex, logic and its geometry rows. It has no Liberty yet, so its
+liberty, arcs and SEU rows stand on signoff/pending.
+
+The table below sets both drawn cells beside their kit counterparts. Sites,
+area and the least node pair are the figures that the assembler printed when
+``make`` drew the cells in the clean-clone CI run of the change that drew
+rh_dfrbpq_1. The device counts are the M lines of each schematic and of the
+kit's CDL.
+
+===============  =====  ==========  =======  ==============================
+cell             sites  area (um2)  devices  least node pair (um)
+===============  =====  ==========  =======  ==============================
+rh_dlhq_1        34     61.69       29       2.500 (LA-LC, LB-LD, LC-LD)
+sg13g2_dlhq_1    17     30.84       18       no storage-node limit
+rh_dfrbpq_1      83     150.60      64       2.500 (MB-MC, MB-MD, SB-SD,
+                                             SC-SD)
+sg13g2_dfrbpq_1  27     48.99       32       no storage-node limit
+===============  =====  ==========  =======  ==============================
+
+rh_dlhq_1 is 2.0 times its kit counterpart, within the area goal of 2.5
+times, and rh_dfrbpq_1 is 3.1 times, over its goal of 122.5 um2 by 16 sites
+(rhcells:goals:rh_dfrbpq_1.area_um2 on signoff/pending). Section 5.2 says
+where the flip-flop's width goes.
 
 3 Row template
 ==============
@@ -117,10 +141,23 @@ every pin from Metal4.
 A gate pad on Metal3 rises through a Metal2 riser at its own gate, at a rail
 contact beside it, or at a free column up to three contacts along its row,
 where no contact of that row rises and no other gate of the row lies between.
-Every contact strap is an obstacle to the pad rows. A plan may name the layer
-and track of a net in TRACKS, for nets such as CLK_N and CLK_P of a flip-flop
-that must share the middle Metal1 track. Those nets are placed first, in the
-plan's order, and the assembler still checks every one of them.
+Every contact strap is an obstacle to the pad rows. A site with another net's
+contact column within a Metal2 pitch is tried last, since that contact's
+riser will cross the pad's riser unless their tracks keep them apart in y. A
+plan may name the layer and track of a net in TRACKS, for nets such as CLK_N
+and CLK_P of a flip-flop that must share the middle Metal1 track. Those nets
+are placed first, in the plan's order, and the assembler still checks every
+one of them.
+
+A pin net on Metal3 drops to its run through a tap, a Metal2 riser just past
+the run's keep-out. The tap lies left of the run, or right of it when the run
+lies left of every terminal of its net, as at a cell's left end, and the
+net's own Metal3 keeps Mn_b from the run's access stacks. The track search
+takes the nets in a fixed order first. If that fails within its budget, it
+takes the net with the fewest choices left, first with every pad at its
+first free site, then also with one pad, or the tap of a pin net, moved to
+each of its other sites, because a site that is free when a net is placed
+may be the one a later net's riser needs.
 
 4 Storage cell
 ==============
@@ -221,41 +258,77 @@ build/gds/rh_dlhq_1.gds with the kit's layer colours.
 ---------------
 
 The flip-flop has a master storage cell (MA to MD) and a slave storage cell
-(SA to SD). The master is written from D and D_N while CLK is low. While CLK
+(SA to SD). The master is written from D_P and D_N while CLK is low. While CLK
 is high the slave is written through four inverters, each fed from a
 different master node: SA from MB, SB from MC, SC from MD and SD from MA. The
 master nodes drive only gates, so the two cells never fight through a pass
 device, and a hit on one master node reaches only one slave node. Q is driven
-by an inverter from SB, so Q equals SA and the sampled D. The draft plan puts
-the master left of the clock buffers and the slave right of them. The nodes of
-each storage cell are separated by the data and reset inverters, the write
-inverters and the output inverter, and are not interleaved with the nodes of
-the other cell, because the channel cannot carry both rings at once.
+by an inverter from SB, so Q equals SA and the sampled D.
 
 While RESET_B is low, extra nMOS devices pull A and C of both storage cells
 low, which settles both at (0, 1, 0, 1) and gives Q = 0. The clock phases are
 merged with the reset, so the access devices of the transparent cell are held
-off while reset is asserted. Two inverters of RESET_B drive the pull-downs.
-RST_A pulls MA and SA and also holds CLK_N low, and RST_C pulls MC and SC, so
-the two pull-downs of one storage cell never share an inverter. A hit on
-either inverter output pulls down one node of each storage cell, which both
-cells restore. The two inverters are placed at least 2.5 um apart, and their
-outputs are added to the storage nodes in the binding single-hit testbench.
+off while reset is asserted. Each of the four pull-downs has its own inverter
+of RESET_B, placed beside it: RST_A and RST_C in the master, RST_SA and
+RST_SC in the slave, and RST_SA also holds CLK_N low. A hit on one inverter
+output therefore pulls down one node of one storage cell, which the other
+three restore. The output contacts of the two inverters of each storage cell
+are 4.92 um apart. Only RESET_B crosses the cell, not two reset nets, which
+frees a track where the storage nodes cross.
 
-The schematic has 60 devices, sized for the dense row. Every nMOS whose gate
-pad drops to Metal3 is 0.74 um wide or less, and so is every pMOS, so no pad
+The schematic has 64 devices. Every device is 0.74 um wide or less, so no pad
 row reaches the middle Metal1 track, which carries CLK_N under the master and
-CLK_P under the slave. The output pMOS is 0.74 um wide for the same reason. The
-pull-ups of the NAND and of the reset inverters are 0.30 um wide, because they
-switch only while reset is asserted.
+CLK_P under the slave. The pull-ups of the NAND and of the reset inverters are
+0.30 um wide, because they switch only while reset is asserted. In the NAND of
+CLK and RESET_B, the CLK device sits at the VSS end of the series pair, so its
+gate pad can drop beside a VSS contact.
 
 The schematic testbench (tests/test_dfrbpq_schematic.py) captures D on 16
 rising edges at 200 MHz, clears Q with RESET_B low whether CLK is low, high
-or running, and recovers from 100 fC on every storage node and on both reset
-inverter outputs at both corners. The AC and BD pair hits flip it. The
-layout is not drawn yet. A 66-site plan places and passes the crossing
-count, but the track search finds no assignment that leaves room for every
-pad and riser (``project:assembler:tracks``).
+or running, and recovers from 100 fC on every storage node and on all four
+reset inverter outputs at both corners (84 cases, all passed on this
+schematic). The AC and BD pair hits flip it.
+
+In the row, left to right: the pin runs of D, CLK and RESET_B on Metal1
+tracks 1, 2 and 3, the D_N and D_X inverters, the master in the order MA, MC,
+MB, MD with each A and C node beside its reset inverter and the D_P inverter
+after MA, the CLK_N and CLK_P buffers, the slave in the order SA, SC, SD, SB
+with each slave node beside the inverter that writes it, the output inverter
+and the Q run. The nodes of each storage cell are separated by the other
+circuitry and by gaps, and are not interleaved with the nodes of the other
+cell: at most ten nets then need a horizontal track at any x, where the
+interleaved order of the plan needs about 13 (doc/design_review.rst, section
+5) against eleven tracks. CLK_N and CLK_P share Metal1 track 2, and CLK and
+RESET_B take Metal3 tracks 2 and 7 from taps right of their runs, as the plan
+names.
+
+The cell is 83 sites (39.84 um, 150.60 um2), against the 48 sites planned and
+the goal of 122.5 um2 (67 sites). The width goes to the node gaps (MB-MC,
+MB-MD, SB-SD and SC-SD sit at the 2.5 um limit), to the 2.5 um at the left end
+where the pin runs and both taps stand clear of every contact, and to the two
+reset inverters added to free a track. An earlier draft of 66 sites with its
+pins between the storage nodes passes the crossing count, but each pin run
+there blocks two Metal3 tracks and the Metal2 of its window, and no track
+assignment was found for it (``project:assembler:dense_draft``, a listed
+miss in tests/test_assembler.py). The assembler printed these node pairs:
+
+========  ============  ========  ============
+pair      distance (um) pair      distance (um)
+========  ============  ========  ============
+MB-MC     2.500         SB-SD     2.500
+MB-MD     2.500         SC-SD     2.500
+MA-MC     3.010         SA-SC     3.010
+MC-MD     5.380         SB-SC     5.380
+MA-MB     7.420         SA-SD     7.169
+MA-MD     10.300        SA-SB     10.300
+========  ============  ========  ============
+
+Figure 2 shows the drawn flip-flop, written by
+``python -m iterchain.picture rh_dfrbpq_1`` from build/gds/rh_dfrbpq_1.gds.
+
+.. figure:: img/rh_dfrbpq_1.png
+
+   Figure 2. rh_dfrbpq_1, 83 sites
 
 5.3 rh_sdfrbpq_1
 ----------------

@@ -22,7 +22,7 @@ CASES = ROOT / "tests" / "cases" / "dfrbpq_schematic"
 
 MASTER      = ("ma", "mb", "mc", "md")
 SLAVE       = ("sa", "sb", "sc", "sd")
-RESET_NETS  = ("rst_a", "rst_c")
+RESET_NETS  = ("rst_a", "rst_c", "rst_sa", "rst_sc")
 PAIRS       = (("ma", "mc"), ("mb", "md"), ("sa", "sc"), ("sb", "sd"))
 CYCLES      = 16
 MAX_DELAY   = 1.0e-9
@@ -93,8 +93,8 @@ def hit_cases():
             cases[f"{node}{stored}"] = ("high", stored, (node,), MASTER)
         for node in SLAVE:
             cases[f"{node}{stored}"] = ("low", stored, (node,), SLAVE)
-        # Each reset net pulls down one node of both storage cells, so it is
-        # hit with either cell holding and both cells are checked.
+        # Each reset net pulls down one node of one storage cell. It is hit
+        # with either cell holding and both cells are checked.
         for net in RESET_NETS:
             for clock in ("high", "low"):
                 cases[f"{net}_{clock}{stored}"] = (clock, stored, (net,), MASTER + SLAVE)

@@ -7,15 +7,15 @@
 * clock merged with reset
 MP2 CLK_G CLK VDD VDD sg13_lv_pmos w=420.00n l=130.00n
 MP3 CLK_G RESET_B VDD VDD sg13_lv_pmos w=300.00n l=130.00n
-MN2 CLK_G CLK CLK_G_X VSS sg13_lv_nmos w=500.00n l=130.00n
-MN3 CLK_G_X RESET_B VSS VSS sg13_lv_nmos w=500.00n l=130.00n
+MN3 CLK_G RESET_B CLK_G_X VSS sg13_lv_nmos w=500.00n l=130.00n
+MN2 CLK_G_X CLK VSS VSS sg13_lv_nmos w=500.00n l=130.00n
 MP4 CLK_P CLK_G VDD VDD sg13_lv_pmos w=740.00n l=130.00n
 MN4 CLK_P CLK_G VSS VSS sg13_lv_nmos w=550.00n l=130.00n
 * CLK_N waits for CLK_P to fall, so the two phases never overlap
-MP5 CLK_N RST_A CLK_N_X1 VDD sg13_lv_pmos w=740.00n l=130.00n
+MP5 CLK_N RST_SA CLK_N_X1 VDD sg13_lv_pmos w=740.00n l=130.00n
 MP6 CLK_N_X1 CLK CLK_N_X2 VDD sg13_lv_pmos w=740.00n l=130.00n
 MP7 CLK_N_X2 CLK_P VDD VDD sg13_lv_pmos w=740.00n l=130.00n
-MN5 CLK_N RST_A VSS VSS sg13_lv_nmos w=300.00n l=130.00n
+MN5 CLK_N RST_SA VSS VSS sg13_lv_nmos w=300.00n l=130.00n
 MN6 CLK_N CLK VSS VSS sg13_lv_nmos w=300.00n l=130.00n
 MN7 CLK_N CLK_P VSS VSS sg13_lv_nmos w=300.00n l=130.00n
 * data buffer
@@ -62,17 +62,21 @@ MXSC SC CLK_P MD_N VSS sg13_lv_nmos w=500.00n l=130.00n
 MPSD SD SC VDD VDD sg13_lv_pmos w=300.00n l=130.00n
 MNSD SD SA VSS VSS sg13_lv_nmos w=300.00n l=130.00n
 MXSD SD CLK_P MA_N VSS sg13_lv_nmos w=500.00n l=130.00n
-* reset inverters, one for the A nodes and one for the C nodes
-* A hit on either output pulls down one node of each storage cell.
+* reset inverters, one for each reset pull-down, each beside its node
+* A hit on one output pulls down one node of one storage cell.
 MP15 RST_A RESET_B VDD VDD sg13_lv_pmos w=300.00n l=130.00n
 MN15 RST_A RESET_B VSS VSS sg13_lv_nmos w=300.00n l=130.00n
 MP16 RST_C RESET_B VDD VDD sg13_lv_pmos w=300.00n l=130.00n
 MN16 RST_C RESET_B VSS VSS sg13_lv_nmos w=300.00n l=130.00n
+MP17 RST_SA RESET_B VDD VDD sg13_lv_pmos w=300.00n l=130.00n
+MN17 RST_SA RESET_B VSS VSS sg13_lv_nmos w=300.00n l=130.00n
+MP18 RST_SC RESET_B VDD VDD sg13_lv_pmos w=300.00n l=130.00n
+MN18 RST_SC RESET_B VSS VSS sg13_lv_nmos w=300.00n l=130.00n
 * reset pull-downs
 MRMA MA RST_A VSS VSS sg13_lv_nmos w=300.00n l=130.00n
 MRMC MC RST_C VSS VSS sg13_lv_nmos w=300.00n l=130.00n
-MRSA SA RST_A VSS VSS sg13_lv_nmos w=300.00n l=130.00n
-MRSC SC RST_C VSS VSS sg13_lv_nmos w=300.00n l=130.00n
+MRSA SA RST_SA VSS VSS sg13_lv_nmos w=300.00n l=130.00n
+MRSC SC RST_SC VSS VSS sg13_lv_nmos w=300.00n l=130.00n
 * output
 MP19 Q SB VDD VDD sg13_lv_pmos w=740.00n l=130.00n
 MN19 Q SB VSS VSS sg13_lv_nmos w=740.00n l=130.00n
