@@ -312,16 +312,32 @@ there blocks two Metal3 tracks and the Metal2 of its window, and no track
 assignment was found for it (``project:assembler:dense_draft``, a listed
 miss in tests/test_assembler.py). The assembler printed these node pairs:
 
-========  ============  ========  ============
-pair      distance (um) pair      distance (um)
-========  ============  ========  ============
-MB-MC     2.500         SB-SD     2.500
-MB-MD     2.500         SC-SD     2.500
-MA-MC     3.010         SA-SC     3.010
-MC-MD     5.380         SB-SC     5.380
-MA-MB     7.420         SA-SD     7.169
-MA-MD     10.300        SA-SB     10.300
-========  ============  ========  ============
+========  =============  ========  =============
+pair      distance (um)  pair      distance (um)
+========  =============  ========  =============
+MB-MC     2.500          SB-SD     2.500
+MB-MD     2.500          SC-SD     2.500
+MA-MC     3.010          SA-SC     3.010
+MC-MD     5.380          SB-SC     5.380
+MA-MB     7.420          SA-SD     7.169
+MA-MD     10.300         SA-SB     10.300
+========  =============  ========  =============
+
+On the netlist that signoff extracts from the drawn cell, with its wiring
+capacitance, tests/test_dfrbpq_extracted.py runs the capture and reset decks
+of the schematic testbench: Q follows D on all 16 edges and RESET_B clears Q
+with CLK low, high and running, at both corners. The table below gives the
+clock-to-Q delays that the capture deck measured (23.4 fF on Q) in one run of
+it on the schematic and on the extracted netlist of this change. The long
+Metal3 wiring across the cell adds about half to the schematic's delays. The
+flip-flop is not characterised yet, so no Liberty delay is compared.
+
+==========  ============  ============  ============  ============
+netlist     tt rise (ps)  tt fall (ps)  ss rise (ps)  ss fall (ps)
+==========  ============  ============  ============  ============
+schematic   303.9         294.2         471.0         459.9
+extracted   428.5         450.9         675.3         726.6
+==========  ============  ============  ============  ============
 
 Figure 2 shows the drawn flip-flop, written by
 ``python -m iterchain.picture rh_dfrbpq_1`` from build/gds/rh_dfrbpq_1.gds.
