@@ -370,7 +370,7 @@ or A2. A3 has the three faults that Table 4 lists.
      - Draw gates at the least contacted pitch (0.51 um) and keep only the
        pin columns on the 0.48 um grid.
      - Fixed by the dense assembler (section 6). rh_dlhq_1 meets its goal
-       (61.69 um2 against 77.1 um2). rh_dfrbpq_1 is 150.60 um2 against
+       (61.69 um2 against 77.1 um2). rh_dfrbpq_1 is 146.97 um2 against
        122.5 um2 (``rhcells:goals:rh_dfrbpq_1.area_um2``, section 7).
    * - 3.3
      - The crossing count allows 7 nets at a column, and a pin in such a
@@ -523,7 +523,7 @@ lists each with the test or run that covers it and what is still open.
        strip cases at the limit and 5 nm under it in tests/test_assembler.py,
        and signoff's drc, lvs and abutment on rh_dlhq_1. The latch, with
        the pMOS access devices of section 5, misses its 24 sites by ten, and
-       rh_dfrbpq_1 is drawn in 83 sites against 48 (project:assembler:latch_sites,
+       rh_dfrbpq_1 is drawn in 81 sites against 48 (project:assembler:latch_sites,
        rhcells:goals:rh_dfrbpq_1.area_um2).
    * - 17
      - Metal1 joins cut the Metal1 channel

@@ -87,13 +87,13 @@ cell             sites  area (um2)  devices  least node pair (um)
 ===============  =====  ==========  =======  ==============================
 rh_dlhq_1        34     61.69       29       2.500 (LA-LC, LB-LD, LC-LD)
 sg13g2_dlhq_1    17     30.84       18       no storage-node limit
-rh_dfrbpq_1      83     150.60      64       2.500 (MB-MC, MB-MD, SB-SD,
-                                             SC-SD)
+rh_dfrbpq_1      81     146.97      64       2.500 (MA-MC, MB-MC, MB-MD,
+                                             SA-SC, SB-SD, SC-SD)
 sg13g2_dfrbpq_1  27     48.99       32       no storage-node limit
 ===============  =====  ==========  =======  ==============================
 
 rh_dlhq_1 is 2.0 times its kit counterpart, within the area goal of 2.5
-times, and rh_dfrbpq_1 is 3.1 times, over its goal of 122.5 um2 by 16 sites
+times, and rh_dfrbpq_1 is 3.0 times, over its goal of 122.5 um2 by 14 sites
 (rhcells:goals:rh_dfrbpq_1.area_um2 on signoff/pending). Section 5.2 says
 where the flip-flop's width goes.
 
@@ -273,7 +273,7 @@ of RESET_B, placed beside it: RST_A and RST_C in the master, RST_SA and
 RST_SC in the slave, and RST_SA also holds CLK_N low. A hit on one inverter
 output therefore pulls down one node of one storage cell, which the other
 three restore. The output contacts of the two inverters of each storage cell
-are 4.92 um apart. Only RESET_B crosses the cell, not two reset nets, which
+are 4.41 um apart. Only RESET_B crosses the cell, not two reset nets, which
 frees a track where the storage nodes cross.
 
 The schematic has 64 devices. Every device is 0.74 um wide or less, so no pad
@@ -302,9 +302,9 @@ interleaved order of the plan needs about 13 (doc/design_review.rst, section
 RESET_B take Metal3 tracks 2 and 7 from taps right of their runs, as the plan
 names.
 
-The cell is 83 sites (39.84 um, 150.60 um2), against the 48 sites planned and
-the goal of 122.5 um2 (67 sites). The width goes to the node gaps (MB-MC,
-MB-MD, SB-SD and SC-SD sit at the 2.5 um limit), to the 2.5 um at the left end
+The cell is 81 sites (38.88 um, 146.97 um2), against the 48 sites planned and
+the goal of 122.5 um2 (67 sites). The width goes to the node gaps (six of the
+twelve pairs sit at the 2.5 um limit), to the 2.5 um at the left end
 where the pin runs and both taps stand clear of every contact, and to the two
 reset inverters added to free a track. An earlier draft of 66 sites with its
 pins between the storage nodes passes the crossing count, but each pin run
@@ -315,12 +315,12 @@ miss in tests/test_assembler.py). The assembler printed these node pairs:
 ========  =============  ========  =============
 pair      distance (um)  pair      distance (um)
 ========  =============  ========  =============
+MA-MC     2.500          SA-SC     2.500
 MB-MC     2.500          SB-SD     2.500
 MB-MD     2.500          SC-SD     2.500
-MA-MC     3.010          SA-SC     3.010
 MC-MD     5.380          SB-SC     5.380
-MA-MB     7.420          SA-SD     7.169
-MA-MD     10.300         SA-SB     10.300
+MA-MB     6.910          SA-SD     6.679
+MA-MD     9.790          SA-SB     9.790
 ========  =============  ========  =============
 
 On the netlist that signoff extracts from the drawn cell, with its wiring
@@ -336,7 +336,7 @@ flip-flop is not characterised yet, so no Liberty delay is compared.
 netlist     tt rise (ps)  tt fall (ps)  ss rise (ps)  ss fall (ps)
 ==========  ============  ============  ============  ============
 schematic   303.9         294.2         471.0         459.9
-extracted   428.5         450.9         675.3         726.6
+extracted   425.2         447.0         669.7         720.2
 ==========  ============  ============  ============  ============
 
 Figure 2 shows the drawn flip-flop, written by
@@ -344,7 +344,7 @@ Figure 2 shows the drawn flip-flop, written by
 
 .. figure:: img/rh_dfrbpq_1.png
 
-   Figure 2. rh_dfrbpq_1, 83 sites
+   Figure 2. rh_dfrbpq_1, 81 sites
 
 5.3 rh_sdfrbpq_1
 ----------------
