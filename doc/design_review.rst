@@ -300,9 +300,10 @@ reset pull-downs: RST_A and RST_C in the master, RST_SA and RST_SC in the
 slave, each placed beside its pull-down, so a hit on one output disturbs one
 node of one storage cell. tests/test_dfrbpq_schematic.py hits all four outputs
 with 100 fC, with CLK stopped high and low and with Q at 1 and 0, at tt and
-ss, and every case recovers. The cell is drawn and passes lvs, but its binding
-SEU testbench on the extracted netlist does not exist yet, so the row stays
-open.
+ss, and every case recovers. The drawn cell passes lvs, and signoff's binding
+SEU testbench hits the four outputs of its extracted netlist with the storage
+cell that each one pulls holding, at both corners, with no flip. The row stays
+open for the reset and set cells that are not built yet.
 
 2.2 Configuration register enable hold
 --------------------------------------

@@ -73,8 +73,8 @@ lef, original, pex, logic, liberty, arcs and its geometry rows. Its
 characterisation and a comparison with sg13g2_dlhq_1 are given in
 doc/characterisation.rst. rh_dfrbpq_1 has its layout, schematic, LEF and a
 function-only Verilog model, and is in sign-off for drc, abutment, lvs, lef,
-original, pex, logic and its geometry rows. It has no Liberty yet, so its
-liberty, arcs and SEU rows stand on signoff/pending.
+original, pex, logic and its geometry and SEU rows. It has no Liberty yet, so
+its liberty and arcs rows stand on signoff/pending.
 
 The table below sets both drawn cells beside their kit counterparts. Sites,
 area and the least node pair are the figures that the assembler printed when
@@ -338,6 +338,14 @@ netlist     tt rise (ps)  tt fall (ps)  ss rise (ps)  ss fall (ps)
 schematic   303.9         294.2         471.0         459.9
 extracted   425.2         447.0         669.7         720.2
 ==========  ============  ============  ============  ============
+
+Signoff's binding SEU testbench (seu_rh_dfrbpq_1, in iterchain/seu) runs on
+the same extracted netlist at both corners. It hits every storage node and
+every reset inverter output with 100 fC while its storage cell holds, the
+master with CLK stopped high and the slave with CLK stopped low, in both
+states, and then the AC and BD pairs. In the signoff run of this change no
+single hit flipped the cell, every pair hit flipped it, and both storage
+cells held both states for 100 ns, at tt and at ss.
 
 Figure 2 shows the drawn flip-flop, written by
 ``python -m iterchain.picture rh_dfrbpq_1`` from build/gds/rh_dfrbpq_1.gds.

@@ -15,7 +15,8 @@ from iterchain.characterise import ngspice
 from iterchain.characterise.netlist import read_netlist
 from iterchain.seu import SeuError
 from iterchain.seu.cells import cell_description
-from iterchain.seu.deck import Case, deck, expected, judge
+from iterchain.seu.bench import bench_cases, check_nodes
+from iterchain.seu.deck import Case, deck, expected, judge, node_level
 from iterchain.seu.rules import flipped, pair_misses
 from iterchain.seu.spice import simulate
 from iterchain.seu.study import CORNER, HIGH, LOW, STEPS, Plan, critical_charge, study
@@ -103,6 +104,28 @@ def test_bench_names_missing_netlist(tmp_path):
     result = bench(tmp_path, missing)
     assert result.returncode != 0
     assert str(missing) in result.stderr
+
+
+def test_flip_flop_cases_hit_each_reset_output_with_its_cell_holding():
+    flop = cell_description("rh_dfrbpq_1")
+    holds, singles, pairs = bench_cases(flop)
+    assert len(holds) == 4 and len(singles) == 24 and len(pairs) == 8
+    hit = {(case.storage.name, case.hits[0]) for case in singles}
+    assert {("master", "rst_a"), ("master", "rst_c"), ("slave", "rst_sa"), ("slave", "rst_sc")} <= hit
+    for case in singles:
+        if case.hits[0].startswith("rst"):
+            assert node_level(flop, case, case.hits[0]) == 0
+
+
+def test_flip_flop_netlist_without_a_reset_output_is_refused(tmp_path):
+    flop = cell_description("rh_dfrbpq_1")
+    netlist = read_netlist(EXTRACTED / "rh_dfrbpq_1.spice", flop.name, flop.pins)
+    check_nodes(flop, netlist)
+    text = re.sub(r"\brst_sc\b", "rst_x", netlist.text)
+    garbled = tmp_path / "rh_dfrbpq_1.spice"
+    garbled.write_text(text)
+    with pytest.raises(SeuError, match="no storage node rst_sc"):
+        check_nodes(flop, read_netlist(garbled, flop.name, flop.pins))
 
 
 # -----------------------------------------------------------------------------

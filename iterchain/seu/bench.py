@@ -26,7 +26,7 @@ def bench_cases(cell):
         for value in (1, 0):
             state = "".join(str(level) for level in storage.levels[value])
             holds.append(Case(f"{storage.name} {state} held", storage, value))
-            for node in storage.nodes:
+            for node in storage.nodes + storage.extra:
                 singles.append(Case(f"{storage.name} {state} hit on {node}", storage, value,
                                     (node,), Q_SPEC))
             for pair in storage.pairs:
@@ -38,7 +38,7 @@ def bench_cases(cell):
 def check_nodes(cell, netlist):
     words = set(re.findall(r"[A-Za-z0-9_#.]+", netlist.text.lower()))
     for storage in cell.storage:
-        for node in storage.nodes:
+        for node in storage.nodes + storage.extra:
             if node.lower() not in words:
                 raise SeuError(f"{netlist.path}: {cell.name} has no storage node {node}")
 

@@ -14,6 +14,7 @@ class Storage:
     levels: dict
     clock: tuple
     pairs: tuple = ()
+    extra: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -40,8 +41,9 @@ class Cell:
 
 # levels maps the value of the output to the level of each storage node. clock
 # lists the clock levels, 1 ns apart, that write the data and then hold it;
-# the last one holds. buffers gives the pin that drives a buffer node and
-# whether the node is its complement.
+# the last one holds. extra names the nodes outside the ring that are hit like
+# a storage node while the cell holds. buffers gives the pin that drives a
+# buffer node and whether the node is its complement.
 
 DLHQ = Cell(
     name    = "rh_dlhq_1",
@@ -82,7 +84,35 @@ DFRBP = Cell(
     buffers = {"clkneg": ("CLK", True), "clkpos": ("CLK", False)},
 )
 
-CELLS = {cell.name: cell for cell in (DLHQ, DFRBP)}
+# Each reset inverter output pulls one node of one storage cell, so it is hit
+# with that cell holding (doc/design_review.rst, case 2.1).
+DFRBPQ = Cell(
+    name    = "rh_dfrbpq_1",
+    pins    = ("CLK", "D", "RESET_B", "Q"),
+    clock   = "CLK",
+    data    = "D",
+    output  = "Q",
+    ties    = {"RESET_B": 1},
+    storage = (
+        Storage(name   = "master",
+                nodes  = ("ma", "mb", "mc", "md"),
+                levels = {1: (1, 0, 1, 0), 0: (0, 1, 0, 1)},
+                clock  = (0, 1),
+                pairs  = (("ma", "mc"), ("mb", "md")),
+                extra  = ("rst_a", "rst_c")),
+        Storage(name   = "slave",
+                nodes  = ("sa", "sb", "sc", "sd"),
+                levels = {1: (1, 0, 1, 0), 0: (0, 1, 0, 1)},
+                clock  = (0, 1, 0),
+                pairs  = (("sa", "sc"), ("sb", "sd")),
+                extra  = ("rst_sa", "rst_sc")),
+    ),
+    buffers = {"clk_n": ("CLK", True), "clk_p": ("CLK", False), "d_n": ("D", True), "d_p": ("D", False),
+               "rst_a": ("RESET_B", True), "rst_c": ("RESET_B", True), "rst_sa": ("RESET_B", True),
+               "rst_sc": ("RESET_B", True)},
+)
+
+CELLS = {cell.name: cell for cell in (DLHQ, DFRBP, DFRBPQ)}
 
 
 def cell_description(name):
