@@ -149,10 +149,12 @@ Table 1 lists the findings of the first review.
      - The row is node_spacing_rh_dfrbpq_1. A flip is any storage node more
        than 10 % from its rail 2 ns after the hit, or a changed Q
        (the architecture, section 8.1).
-     - signoff's faults check, and a unit test of the testbench on the patched
-       schematic that expects at least one flip. Pending:
-       ``project:fault:interlock_removed``,
-       ``project:fault:nodes_adjacent``, ``project:seu_bench``.
+     - signoff's faults check, which plants both patches of tests/faults/ and
+       passes: the binding testbench counts three single flips with MPMA
+       removed, and the geometry testbench reads 1.15 um with the MD strips
+       beside MB. tests/test_faults.py holds that both patched plans pass the
+       crossing count. No unit test runs the testbench on the patched
+       schematic yet (``project:seu_bench``).
    * - 10
      - Die clock running against the data
      - serious, release 2

@@ -347,6 +347,14 @@ states, and then the AC and BD pairs. In the signoff run of this change no
 single hit flipped the cell, every pair hit flipped it, and both storage
 cells held both states for 100 ns, at tt and at ss.
 
+Two faults are planted in copies of the project by signoff's faults check,
+each from a patch in tests/faults/. interlock_removed takes the pull-up pMOS of
+MA out of the schematic and the plan, and nodes_adjacent moves the MD strips
+1.35 um left, beside MB. In the signoff run of this change the first made the
+binding SEU testbench count three single flips at both corners, the second
+made the geometry testbench read 1.15 um for MB-MD, and a separate run of drc,
+lvs, lef and pex on each patched copy passed.
+
 Figure 2 shows the drawn flip-flop, written by
 ``python -m iterchain.picture rh_dfrbpq_1`` from build/gds/rh_dfrbpq_1.gds.
 
