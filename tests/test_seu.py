@@ -17,6 +17,7 @@ from iterchain.seu import SeuError
 from iterchain.seu.cells import cell_description
 from iterchain.seu.bench import bench_cases, check_nodes
 from iterchain.seu.deck import Case, deck, expected, judge, node_level
+from iterchain.seu.report import least as report_least
 from iterchain.seu.rules import flipped, pair_misses
 from iterchain.seu.spice import simulate
 from iterchain.seu.study import CORNER, HIGH, LOW, STEPS, Plan, critical_charge, study
@@ -191,3 +192,28 @@ def test_pair_critical_charge_agrees_with_square_pulse(tmp_path):
     square = pair_critical_charge(tmp_path, square=True)
     assert strike is not None and square is not None
     assert 0.67 < strike / square < 1.5
+
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+
+def test_least_charge_is_found_in_either_order():
+    results = [{"critical_fc": 14.9, "nodes": ["ma", "mc"]}, {"critical_fc": 6.98, "nodes": ["sc", "sd"]},
+               {"critical_fc": None, "nodes": ["ma", "mb"]}]
+    assert report_least(results) == 6.98
+    assert report_least(list(reversed(results))) == 6.98
+    assert report_least(results, lambda result: result["nodes"] == ["ma", "mc"]) == 14.9
+    assert report_least(results[2:]) is None
+
+
+def test_report_names_the_missing_flip_flop_figures(tmp_path):
+    study = tmp_path / "seu"
+    study.mkdir()
+    for name in ("rh_dlhq_1", "sg13g2_dfrbp_1"):
+        (study / f"{name}.json").write_text("{}")
+    result = subprocess.run([sys.executable, "-m", "iterchain.seu.report", "--study", str(study),
+                             "--out", str(tmp_path / "out.rst")], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode != 0
+    assert "rh_dfrbpq_1.json: study figures not found" in result.stderr

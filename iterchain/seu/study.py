@@ -41,6 +41,7 @@ class Plan:
 
 
 PLANS = (Plan("rh_dlhq_1", pairs=True, buffers=True),
+         Plan("rh_dfrbpq_1", pairs=True, buffers=True),
          Plan("sg13g2_dfrbp_1", pairs=False, buffers=False))
 
 
