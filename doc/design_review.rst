@@ -138,8 +138,11 @@ Table 1 lists the findings of the first review.
        hit on clk_n with GATE closed and D opposite to Q flipping the latch
        at 35.2 fC (18.4 fC before the pMOS access devices), which stands on
        the pending list as
-       ``project:seu:rh_dlhq_1:clk_n``. The flip-flops are not built.
-       Pending: ``project:seu_study``.
+       ``project:seu:rh_dlhq_1:clk_n``. On rh_dfrbpq_1 a hit on clk_p
+       with the slave holding and D opposite writes the slave at 39.2 fC,
+       and one on clk_n writes the master at 54.2 fC
+       (``project:seu:rh_dfrbpq_1:clk_p``). rh_ddfrbpq_1 is not built, so
+       the comparison is open. Pending: ``project:seu_study``.
    * - 9
      - Planted faults that do not fire
      - serious

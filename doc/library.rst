@@ -329,8 +329,11 @@ of the schematic testbench: Q follows D on all 16 edges and RESET_B clears Q
 with CLK low, high and running, at both corners. The table below gives the
 clock-to-Q delays that the capture deck measured (23.4 fF on Q) in one run of
 it on the schematic and on the extracted netlist of this change. The long
-Metal3 wiring across the cell adds about half to the schematic's delays. The
-flip-flop is not characterised yet, so no Liberty delay is compared.
+Metal3 wiring across the cell adds about half to the schematic's delays.
+sg13g2_dfrbpq_1's Liberty gives 259.6 ps rising and 246.8 ps falling at tt for
+the same input slew (96.6 ps) and load, so the extracted flip-flop is 1.6 and
+1.8 times slower. rh_dfrbpq_1 is not characterised yet, so it has no Liberty
+delay of its own.
 
 ==========  ============  ============  ============  ============
 netlist     tt rise (ps)  tt fall (ps)  ss rise (ps)  ss fall (ps)
