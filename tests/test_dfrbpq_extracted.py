@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from test_dfrbpq_schematic import CASES, CYCLES, MASTER, MAX_DELAY, SLAVE, deviation, pattern, supply
-from test_dlhq_schematic import CORNERS, TOLERANCE
+from test_dfrbpq_schematic import CASES, check_capture, check_reset, supply
+from test_dlhq_schematic import CORNERS
 from test_dlhq_schematic import simulate as simulate_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,27 +42,10 @@ def test_netlist_has_wiring_capacitance():
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extracted_capture(results, corner):
-    vsupply = supply(corner)
-    measured = results("capture.cir", corner)
-
-    assert measured["q_reset"] < TOLERANCE * vsupply
-    for edge in range(1, CYCLES + 1):
-        level = measured[f"q_{edge}"]
-        expected = vsupply if edge % 2 else 0.0
-        assert abs(level - expected) <= TOLERANCE * vsupply, (edge, level)
-
-    for delay in ("tcq_rise", "tcq_fall"):
-        assert 0 < measured[delay] < MAX_DELAY, (delay, measured.get(delay))
+    check_capture(results("capture.cir", corner), supply(corner))
 
 
 @pytest.mark.parametrize("clock", ("low", "high", "run"))
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extracted_reset_clears(results, corner, clock):
-    vsupply = supply(corner)
-    measured = results("reset.cir", corner)
-
-    assert measured[f"{clock}_q_before"] > (1 - TOLERANCE) * vsupply
-    assert measured[f"{clock}_q_max"] < TOLERANCE * vsupply
-    assert 0 < measured[f"{clock}_clear"] < MAX_DELAY
-    expected = {**pattern(MASTER, 0), **pattern(SLAVE, 0)}
-    assert deviation(measured, clock, expected, MASTER + SLAVE, vsupply) <= TOLERANCE
+    check_reset(results("reset.cir", corner), supply(corner), clock)

@@ -235,11 +235,7 @@ def test_reset_pulldowns_have_own_inverters():
 # Function
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_capture(results, corner):
-    vsupply = supply(corner)
-    measured = results("capture.cir", corner)
-
+def check_capture(measured, vsupply):
     assert measured["q_reset"] < TOLERANCE * vsupply
     for edge in range(1, CYCLES + 1):
         level = measured[f"q_{edge}"]
@@ -250,17 +246,23 @@ def test_capture(results, corner):
         assert 0 < measured[delay] < MAX_DELAY, (delay, measured.get(delay))
 
 
-@pytest.mark.parametrize("clock", ("low", "high", "run"))
-@pytest.mark.parametrize("corner", CORNERS)
-def test_reset_clears(results, corner, clock):
-    vsupply = supply(corner)
-    measured = results("reset.cir", corner)
-
+def check_reset(measured, vsupply, clock):
     assert measured[f"{clock}_q_before"] > (1 - TOLERANCE) * vsupply
     assert measured[f"{clock}_q_max"] < TOLERANCE * vsupply
     assert 0 < measured[f"{clock}_clear"] < MAX_DELAY
     expected = {**pattern(MASTER, 0), **pattern(SLAVE, 0)}
     assert deviation(measured, clock, expected, MASTER + SLAVE, vsupply) <= TOLERANCE
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_capture(results, corner):
+    check_capture(results("capture.cir", corner), supply(corner))
+
+
+@pytest.mark.parametrize("clock", ("low", "high", "run"))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reset_clears(results, corner, clock):
+    check_reset(results("reset.cir", corner), supply(corner), clock)
 
 
 @pytest.mark.parametrize("name", SINGLE_HITS)
