@@ -9,6 +9,7 @@ import textwrap
 from pathlib import Path
 
 from iterchain.seu import SeuError
+from iterchain.seu.cells import cell_description
 
 HARDENED  = "rh_dlhq_1"
 FLOP      = "rh_dfrbpq_1"
@@ -201,27 +202,20 @@ def write(hardened, reference, geometry, flop):
             for result in hardened["buffers"]]
     parts.append(table(("node levels", "node", "D", "critical charge (fC)"), rows) + "\n")
 
-    singles = [result["critical_fc"] for result in hardened["singles"] if result["critical_fc"]]
-    pairs = [result["critical_fc"] for result in hardened["pairs"] if result["critical_fc"]]
-    buffers = [result["critical_fc"] for result in hardened["buffers"] if result["critical_fc"]]
-    reference_least = min(result["critical_fc"] for result in reference["singles"]
-                          if result["critical_fc"])
     parts += flop_section(flop, high)
 
     parts.append(heading(8, "Summary"))
-    pairs_ac_bd = {("ma", "mc"), ("mb", "md"), ("sa", "sc"), ("sb", "sd")}
+    same_value = {pair for storage in cell_description(FLOP).storage for pair in storage.pairs}
     summary = [
-        ("least single-node critical charge, rh_dlhq_1",
-         charge(min(singles) if singles else None, high)),
-        ("least node-pair critical charge, rh_dlhq_1", charge(min(pairs) if pairs else None, high)),
-        ("least buffer-node critical charge, rh_dlhq_1",
-         charge(min(buffers) if buffers else None, high)),
+        ("least single-node critical charge, rh_dlhq_1", charge(least(hardened["singles"]), high)),
+        ("least node-pair critical charge, rh_dlhq_1", charge(least(hardened["pairs"]), high)),
+        ("least buffer-node critical charge, rh_dlhq_1", charge(least(hardened["buffers"]), high)),
         ("least single-node critical charge, rh_dfrbpq_1", charge(least(flop["singles"]), high)),
         ("least AC or BD pair critical charge, rh_dfrbpq_1",
-         charge(least(flop["pairs"], lambda result: tuple(result["nodes"]) in pairs_ac_bd), high)),
+         charge(least(flop["pairs"], lambda result: tuple(result["nodes"]) in same_value), high)),
         ("least node-pair critical charge, rh_dfrbpq_1", charge(least(flop["pairs"]), high)),
         ("least buffer-node critical charge, rh_dfrbpq_1", charge(least(flop["buffers"]), high)),
-        ("least single-node critical charge, sg13g2_dfrbp_1", f"{reference_least:g}"),
+        ("least single-node critical charge, sg13g2_dfrbp_1", charge(least(reference["singles"]), high)),
     ]
     parts.append("The table below collects the least critical charges (fC).\n")
     parts.append(table(("figure", "value"), summary))
