@@ -77,6 +77,9 @@ delay and slew tables                   signoff arcs, at one grid point and any
                                         sharp bend, within 5 % or 2 ps
 setup, hold, least pulse width          signoff arcs, the cell works at the value
                                         and is disturbed 30 % short of it
+setup, hold, least pulse width          project, simulated again at 19 points
+                                        of each corner (section 3.4), within
+                                        5 % or 2 ps
 pin capacitance                         signoff arcs, within a factor of 1.35
 leakage of three states and the mean    signoff arcs, within a factor of 1.35
 rise plus fall energy of each pin       signoff arcs, within a factor of 1.35
@@ -95,7 +98,8 @@ characteriser. The decks are placed in ``tests/cases/characterise`` and are run
 by ``tests/test_second_opinion.py`` on the extracted netlist
 (``build/extracted/rh_dlhq_1.spice``) with the kit's ``.spiceinit``, the
 ``mos_tt`` models, 25 C, 1.2 V and one thread. A missing netlist, an ngspice
-error or a missing measurement fails the test.
+error or a missing measurement fails the test. The constraints of both corners
+are simulated again by a bench of signoff's (section 3.4).
 
 3.1 Leakage
 -----------
@@ -129,7 +133,30 @@ of the Q driver (3/4 VDD over its saturation current). The saturation current
 is taken from an operating point of a transparent instance whose Q is held at
 the opposite rail by a source.
 
-3.4 Results
+3.4 Constraints
+---------------
+
+The bench recheck_rh_dlhq_1 (``python -m iterchain.recheck``) simulates 19
+constraint points of the committed Liberty of each corner again, on the
+extracted netlist and with the models that signoff supplies. Its row
+constraint_misses_rh_dlhq_1 allows no miss. The points are four of each setup
+and hold table (D slew by GATE slew of 18.6 by 18.6 ps, 18.6 by 2507.4 ps,
+516.4 by 516.4 ps and 2507.4 by 18.6 ps), for a rising and a falling D, and
+the least GATE pulse at each of the three slews.
+
+Every trial is an ngspice run of its own with 1 fF on Q, behavioural ramp
+sources and a time step of at most 2 ps. It shares no deck or judgement with
+the characteriser and applies the criteria of section 1 to the Q waveform
+that wrdata writes. Setup and pulse trials are compared with a reference run
+in which D, or the whole pulse, lies 2 ns clear of the edge, and a pulse must
+write both levels.
+
+A point is within tolerance, the greater of 5 % of its value and 2 ps, when
+the cell works at the Liberty value plus the tolerance and fails at the
+Liberty value less the tolerance. Each point and its verdict (within,
+optimistic or pessimistic) is listed in points.txt of the bench's run folder.
+
+3.5 Results
 -----------
 
 The table below holds the figures of the run
