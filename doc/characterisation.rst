@@ -41,10 +41,11 @@ output internal energy      supply charge of the same transient, less the
                             leakage over the window and, for a rising output,
                             the load's C VDD2
 setup, hold                 bisection inside one ngspice process per table,
-                            5 steps, bracketed from the neighbouring grid
-                            point (the third point of a row extrapolated from
-                            the two before it, inner points from three
-                            neighbours), at most 14 trials a point
+                            bracketed from the neighbouring grid point (the
+                            third point of a row extrapolated from the two
+                            before it, inner points from three neighbours),
+                            halved until the bracket is at most 1 ps wide, at
+                            most 24 trials a point
 least pulse width           the same search on the width of a GATE pulse,
                             writing 1 and writing 0, the wider one kept
 pin capacitance             charge from the input source over the swing, in
@@ -61,8 +62,14 @@ when Q moves by less than 10 % of the swing after D changes behind the
 closing edge. A pulse passes when Q takes the new D within 1.10 times the
 GATE to Q delay of a long pulse and settles within 10 % of its rail. Every
 search has a count limit, and a search that finds no bracket stops with an
-error that names the cell, arc and grid point. The Liberty is written in a
-fixed order with six significant digits.
+error that names the cell, arc and grid point. The Liberty value is the
+passing end of the final bracket.
+
+The search trials run with a charge tolerance of 1e-17 C and trtol 1 in place
+of ngspice's 1e-14 C and 7. The default tolerance is large against the charge
+of a node of a few fF, so the step control would pass over Q's glitch in a
+hold trial and misplace Q's crossing in a setup trial. The Liberty is written
+in a fixed order with six significant digits.
 
 2 Checks by signoff and by the project
 ======================================
@@ -188,9 +195,9 @@ The tables below set rh_dlhq_1 beside the kit's sg13g2_dlhq_1 at an input slew
 of 96.6 ps and a load of 23.4 fF. Setup and hold are interpolated in both
 libraries at 96.6 ps on both pins, because neither constraint grid holds that
 point. They were printed by ``python -m iterchain.compare`` from the
-committed lib/, which ``make`` wrote on the change that widened the gate
-buffer of the latch (MN1 0.74 um, MP2 1.00 um). signoff's rebuilt check holds
-every later build within 1 % of it.
+committed lib/, which ``python -m iterchain.characterise rh_dlhq_1`` wrote on
+the change that set the resolution of the constraint searches to 1 ps.
+signoff's rebuilt check holds every later build within 1 % of it.
 
 Note that the kit's criterion for setup and hold is not published with its
 Liberty, so a ratio of setup or hold shows the two definitions as much as the
@@ -208,10 +215,10 @@ D to Q rise (ps)              302.4           276.8           1.09
 D to Q fall (ps)              324.0           246.2           1.32  
 GATE to Q rise (ps)           334.1           250.9           1.33  
 GATE to Q fall (ps)           365.2           251.6           1.45  
-setup, D rising (ps)          97.4            117.6           0.83  
-setup, D falling (ps)         163.6           44.7            3.66  
-hold, D rising (ps)           -57.4           -108.0          0.53  
-hold, D falling (ps)          -68.8           -35.6           1.93  
+setup, D rising (ps)          86.3            117.6           0.73  
+setup, D falling (ps)         155.2           44.7            3.47  
+hold, D rising (ps)           -48.1           -108.0          0.45  
+hold, D falling (ps)          -68.6           -35.6           1.93  
 leakage, mean of states (pW)  458.2           368.5           1.24  
 D capacitance (fF)            11.0            2.3             4.82  
 GATE capacitance (fF)         3.7             2.3             1.62  
@@ -227,10 +234,10 @@ D to Q rise (ps)              475.3           417.1           1.14
 D to Q fall (ps)              501.6           373.1           1.34  
 GATE to Q rise (ps)           518.2           377.3           1.37  
 GATE to Q fall (ps)           568.8           384.5           1.48  
-setup, D rising (ps)          152.8           178.9           0.85  
-setup, D falling (ps)         263.3           74.3            3.55  
-hold, D rising (ps)           -94.9           -164.0          0.58  
-hold, D falling (ps)          -110.1          -60.2           1.83  
+setup, D rising (ps)          145.1           178.9           0.81  
+setup, D falling (ps)         260.6           74.3            3.51  
+hold, D rising (ps)           -91.4           -164.0          0.56  
+hold, D falling (ps)          -111.9          -60.2           1.86  
 leakage, mean of states (pW)  2686.3          1700.6          1.58  
 D capacitance (fF)            10.8            2.1             5.05  
 GATE capacitance (fF)         3.6             2.1             1.69  

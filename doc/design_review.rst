@@ -42,7 +42,7 @@ Table 1 lists the findings of the first review.
        hours on 2 cores.
      - Delay tables of 5 by 5 and constraint tables of 3 by 3 on the kit's
        index values. Each search runs inside one ngspice process, bracketed
-       from the neighbouring point, in 5 steps. The SEU work is split into a
+       from the neighbouring point and halved to 1 ps. The SEU work is split into a
        binding testbench and a study at the typical corner, and the budget is
        105 core-minutes (the architecture, section 13).
      - ``make test`` prints the core-minutes of every stage
@@ -658,3 +658,26 @@ Table 8 lists each with its fix and cover.
      - One inverter for each reset pull-down, beside it, so only RESET_B
        crosses: tests/test_dfrbpq_schematic.py hits all four outputs at both
        corners, and the crossing count of rh_dfrbpq_1 passes in ``make``.
+
+
+8 Characterisation
+==================
+
+Table 9 lists a fault of the characteriser that the constraint bench of
+signoff/rhcells.toml found.
+
+.. list-table:: Table 9. Characterisation finding
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 8.1
+     - Searches judged Q on trials stepped up to 40 ps. Hold at tt, D
+       rising, 18.6 by 18.6 ps, was 12.2 ps optimistic.
+     - serious
+     - Charge tolerance 1e-17 C and trtol 1, bracket halved to 1 ps.
+     - constraint_misses_rh_dlhq_1

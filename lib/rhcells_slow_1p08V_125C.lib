@@ -101,18 +101,18 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.153125, -0.065735, -0.491175", \
-            "0.368455, 0.15897, -0.28897", \
-            "0.937275, 0.79529, 0.63235" \
+            "0.144531, -0.0716813, -0.499656", \
+            "0.363391, 0.154679, -0.292046", \
+            "0.936019, 0.792931, 0.623706" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.24375, 0.19433, 0.31165", \
-            "0.42378, 0.338735, 0.324805", \
-            "0.6639, 0.47948, 0.21805" \
+            "0.241406, 0.188456, 0.313219", \
+            "0.421436, 0.338486, 0.322624", \
+            "0.656869, 0.477356, 0.213994" \
           );
         }
       }
@@ -123,18 +123,18 @@ library (rhcells_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.09375, 0.13217, 0.57835", \
-            "-0.32673, -0.10456, 0.339745", \
-            "-0.91365, -0.76648, -0.4328" \
+            "-0.0890625, 0.133328, 0.574763", \
+            "-0.326455, -0.104065, 0.342995", \
+            "-0.9179, -0.764885, -0.431262" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.1, 0.03767, 0.28835", \
-            "-0.30474, -0.15207, 0.10611", \
-            "-0.6437, -0.46478, -0.1766" \
+            "-0.102344, 0.0362087, 0.289481", \
+            "-0.304436, -0.149946, 0.108014", \
+            "-0.644994, -0.463316, -0.175356" \
           );
         }
       }
@@ -166,7 +166,7 @@ library (rhcells_slow_1p08V_125C) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.303125, 0.514925, 1.08463" \
+            "0.300781, 0.515229, 1.08427" \
           );
         }
       }

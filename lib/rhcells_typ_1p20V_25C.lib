@@ -101,18 +101,18 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.09375, -0.07922, -0.3286", \
-            "0.2879, 0.128055, -0.174763", \
-            "0.7045, 0.60653, 0.536212" \
+            "0.08125, -0.0890725, -0.363487", \
+            "0.281578, 0.12438, -0.175347", \
+            "0.7032, 0.605065, 0.535962" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.15, 0.12882, 0.24285", \
-            "0.26296, 0.209905, 0.170185", \
-            "0.4598, 0.31112, 0.11765" \
+            "0.144531, 0.114526, 0.213881", \
+            "0.244254, 0.202061, 0.153291", \
+            "0.453769, 0.307514, 0.112494" \
           );
         }
       }
@@ -123,18 +123,18 @@ library (rhcells_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.053125, 0.137495, 0.434975", \
-            "-0.268455, -0.092835, 0.21777", \
-            "-0.694775, -0.58853, -0.394175" \
+            "-0.0414063, 0.138624, 0.429369", \
+            "-0.263796, -0.0865787, 0.219166", \
+            "-0.693981, -0.587076, -0.392894" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.0625, 0.05046, 0.2248", \
-            "-0.21782, -0.091735, 0.090105", \
-            "-0.4491, -0.304265, -0.099925" \
+            "-0.0625, 0.052225, 0.226125", \
+            "-0.218703, -0.08804, 0.0924225", \
+            "-0.448825, -0.301288, -0.0973875" \
           );
         }
       }
@@ -166,7 +166,7 @@ library (rhcells_typ_1p20V_25C) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.18125, 0.3754, 0.732" \
+            "0.179688, 0.37472, 0.7236" \
           );
         }
       }

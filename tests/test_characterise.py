@@ -8,10 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from iterchain.characterise import CharacteriseError, liberty, ngspice
+from iterchain.characterise import CharacteriseError, latch, liberty, ngspice
 from iterchain.characterise.__main__ import assemble
 from iterchain.characterise.cells import cell_function
-from iterchain.characterise.grid import (CONSTRAINTS, LOADS, SEARCH_STEPS, SEARCH_TRIALS, SLEWS,
+from iterchain.characterise.grid import (CONSTRAINTS, LOADS, SEARCH_RESOLUTION, SEARCH_TRIALS, SLEWS,
                                          Corner, read_corners)
 from iterchain.characterise.latch import read_leakage, read_pulse, worst
 from iterchain.characterise.netlist import Netlist, read_netlist
@@ -67,11 +67,9 @@ def test_search_finds_the_passing_side(tmp_path, short_hang):
                 for name in ("found", "value", "trials")]
     values = ngspice.run(tmp_path, deck, DIVIDER, expected, "divider search")
 
-    # every bracket is at most 2e-10 wide when the halving starts
-    resolution = 2e-10 / 2 ** SEARCH_STEPS
     for tag in ("inside", "above", "below"):
         value = search_result(values, tag, f"divider {tag}")
-        assert 3.3e-10 <= value <= 3.3e-10 + resolution, tag
+        assert 3.3e-10 <= value <= 3.3e-10 + SEARCH_RESOLUTION, tag
         assert values[f"trials_{tag}"] <= SEARCH_TRIALS
 
 
@@ -348,3 +346,13 @@ def test_search_applies_its_own_lines_without_a_reset():
     lines = search_block("00", ["alter @vd[pwl] = [ 0 0 $&st 1.2 ]"], "1e-10", "1e-11", ["let ok = 1"])
     assert "  alter @vd[pwl] = [ 0 0 $&st 1.2 ]" in lines
     assert not any("alterparam" in line or line.strip() == "reset" for line in lines)
+
+
+def test_search_decks_resolve_q_at_one_femtofarad():
+    netlist = Netlist(Path("rh_dlhq_1.spice"), "rh_dlhq_1", ("D", "GATE", "Q", "VDD", "VSS"), "", 29)
+    jobs = [latch.constraint_job(LATCH, netlist, TYPICAL, kind, edge)
+            for kind in ("setup", "hold") for edge in (1, 0)]
+    jobs.append(latch.pulse_job(LATCH, netlist, TYPICAL))
+    for job in jobs:
+        options = [line for line in job.deck.splitlines() if line.startswith(".option")]
+        assert options == [".option chgtol=1e-17 trtol=1"], job.context

@@ -25,9 +25,9 @@ module rh_dlhq_1 (D, GATE, Q);
     specify
         (D => Q) = (0.302, 0.324);
         (posedge GATE => (Q +: D)) = (0.334, 0.365);
-        $setuphold(negedge GATE, posedge D, 0.097, -0.057, notifier);
-        $setuphold(negedge GATE, negedge D, 0.164, -0.069, notifier);
-        $width(posedge GATE, 0.212, 0, notifier);
+        $setuphold(negedge GATE, posedge D, 0.086, -0.048, notifier);
+        $setuphold(negedge GATE, negedge D, 0.155, -0.069, notifier);
+        $width(posedge GATE, 0.210, 0, notifier);
     endspecify
 
 endmodule

@@ -25,10 +25,10 @@ SLEW_HIGH   = 0.8
 SIDE_SLEW   = 0.0186
 
 # Search limits
-PUSH_OUT    = 1.10
-SETTLED     = 0.10
-SEARCH_STEPS = 5
-SEARCH_TRIALS = 14
+PUSH_OUT          = 1.10
+SETTLED           = 0.10
+SEARCH_RESOLUTION = 1e-12
+SEARCH_TRIALS     = 24
 
 
 def ramp(slew):

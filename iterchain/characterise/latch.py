@@ -18,6 +18,11 @@ SETTLE = 8 * NS
 STEP = "10p"
 SEARCH_MAX_STEP = "40p"
 
+# The default charge tolerance of 10 fC is large against a node of a few fF,
+# so the step control would pass over Q's glitch in a hold trial and misplace
+# its crossing in a setup trial. The searches judge Q at 1 fF and tighten it.
+SEARCH_OPTIONS = ".option chgtol=1e-17 trtol=1"
+
 
 @dataclass(frozen=True)
 class Job:
@@ -187,6 +192,7 @@ def constraint_job(cell, netlist, corner, kind, data_edge):
     # The sources are placeholders that every point and trial alters, because
     # an alter needs no reset of the circuit, which costs as much as a trial.
     lines = [header(corner, f"{cell.name} {kind} of {cell.data} {'rising' if data_edge else 'falling'}"),
+             SEARCH_OPTIONS,
              f"VG gate 0 pwl(0 {vdd} 1e-9 {vdd} 1.1e-9 0)",
              f"VD d 0 pwl(0 {start} 1e-9 {start} 1.1e-9 {final})",
              *single_instance(cell, netlist)]
@@ -266,6 +272,7 @@ def pulse_job(cell, netlist, corner):
     first = f"0 {vdd} {seconds(close - side / 2)} {vdd} {seconds(close + side / 2)} 0"
 
     lines = [header(corner, f"{cell.name} least {cell.enable} pulse"),
+             SEARCH_OPTIONS,
              f"VG gate 0 pwl({first})",
              f"VD d 0 pwl(0 0 1e-9 0 1.1e-9 {vdd})",
              *single_instance(cell, netlist)]

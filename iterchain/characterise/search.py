@@ -3,7 +3,7 @@
 # =============================================================================
 
 from iterchain.characterise import CharacteriseError
-from iterchain.characterise.grid import SEARCH_STEPS, SEARCH_TRIALS
+from iterchain.characterise.grid import SEARCH_RESOLUTION, SEARCH_TRIALS
 
 
 def search_block(tag, param, guess, width, trial, floor=None):
@@ -14,9 +14,10 @@ def search_block(tag, param, guess, width, trial, floor=None):
 
     The block widens the bracket guess - width .. guess + width, doubling its
     step, until the upper end passes and the lower end fails, then halves it
-    SEARCH_STEPS times. trial holds the lines that run one simulation with the
-    value in vector st and leave 1 or 0 in vector ok. A search that passes at
-    floor stops there. The block prints found_TAG, value_TAG and trials_TAG.
+    until it is at most SEARCH_RESOLUTION wide. trial holds the lines that run
+    one simulation with the value in vector st and leave 1 or 0 in vector ok.
+    A search that passes at floor stops there. The block prints found_TAG,
+    value_TAG and trials_TAG.
 
     Vectors made by let live in the plot of the last analysis, so the block
     keeps its state in the const plot and drops each trial's plot after it.
@@ -31,7 +32,6 @@ def search_block(tag, param, guess, width, trial, floor=None):
         f"let sw = {width}",
         "let sn = 0",
         "let sphase = 0",
-        "let ssteps = 0",
         "let sfound = 0",
         "let sdone = 0",
     ]
@@ -87,9 +87,8 @@ def search_block(tag, param, guess, width, trial, floor=None):
         "      else",
         "        let sl = st",
         "      end",
-        "      let ssteps = ssteps + 1",
         "      let st = (sl + sh) / 2",
-        f"      if ssteps = {SEARCH_STEPS}",
+        f"      if sh - sl <= {SEARCH_RESOLUTION:.6e}",
         "        let sfound = 1",
         "        let sdone = 1",
         "      end",
