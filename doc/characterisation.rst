@@ -63,7 +63,9 @@ closing edge. A pulse passes when Q takes the new D within 1.10 times the
 GATE to Q delay of a long pulse and settles within 10 % of its rail. Every
 search has a count limit, and a search that finds no bracket stops with an
 error that names the cell, arc and grid point. The Liberty value is the
-passing end of the final bracket.
+passing end of the final bracket. Setup, hold and least pulse width are
+measured with 1 fF on Q. With a heavier load, a D edge at the setup time
+reaches Q later than 1.10 times the delay of an early D edge.
 
 The search trials run with a charge tolerance of 1e-17 C and trtol 1 in place
 of ngspice's 1e-14 C and 7. The default tolerance is large against the charge

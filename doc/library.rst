@@ -350,11 +350,14 @@ states, and then the AC and BD pairs. In the signoff run of this change no
 single hit flipped the cell, every pair hit flipped it, and both storage
 cells held both states for 100 ns, at tt and at ss.
 
-The SEU study (doc/seu_study.rst, section 7) bisects the critical charge of
-every node of the extracted flip-flop at tt. No single storage node flips it up
-to 1000 fC, the AC and BD pairs flip it from 14.9 fC, and a hit on clk_p with
-the slave holding and D opposite to Q writes the slave from 39.2 fC
-(``project:seu:rh_dfrbpq_1:clk_p``).
+The SEU study (section 7) bisects the critical charge of the nodes that it
+strikes on the extracted flip-flop at tt: the storage nodes, clk_n, clk_p,
+d_n, d_p and the four reset inverter outputs. No single storage node flips it
+up to 1000 fC, the AC and BD pairs flip it from 14.9 fC, and a hit on clk_p
+with the slave holding and D opposite to Q writes the slave from 39.2 fC
+(``project:seu:rh_dfrbpq_1:clk_p``). A hit on clk_g, the NAND of CLK and
+RESET_B, with CLK low and D opposite to Q also writes the slave, at a lower
+charge than a hit on clk_p.
 
 Two faults are planted in copies of the project by signoff's faults check,
 each from a patch in tests/faults/. interlock_removed takes the pull-up pMOS of

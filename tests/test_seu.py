@@ -17,7 +17,7 @@ from iterchain.seu import SeuError
 from iterchain.seu.cells import cell_description
 from iterchain.seu.bench import bench_cases, check_nodes
 from iterchain.seu.deck import Case, deck, expected, judge, node_level
-from iterchain.seu.report import least as report_least
+from iterchain.seu.report import clock_hit, least as report_least
 from iterchain.seu.rules import flipped, pair_misses
 from iterchain.seu.spice import simulate
 from iterchain.seu.study import CORNER, HIGH, LOW, STEPS, Plan, critical_charge, study
@@ -205,6 +205,14 @@ def test_least_charge_is_found_in_either_order():
     assert report_least(list(reversed(results))) == 6.98
     assert report_least(results, lambda result: result["nodes"] == ["ma", "mc"]) == 14.9
     assert report_least(results[2:]) is None
+
+
+def test_least_clock_charge_passes_over_other_buffer_nodes():
+    results = [{"critical_fc": 54.2, "nodes": ["clk_n"]}, {"critical_fc": 20.0, "nodes": ["d_p"]},
+               {"critical_fc": 39.2, "nodes": ["clk_p"]}, {"critical_fc": 12.0, "nodes": ["rst_sa"]}]
+    assert report_least(results, clock_hit) == 39.2
+    assert report_least(list(reversed(results)), clock_hit) == 39.2
+    assert report_least(results[:2], clock_hit) == 54.2
 
 
 def test_report_names_the_missing_flip_flop_figures(tmp_path):

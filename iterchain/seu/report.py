@@ -79,6 +79,10 @@ def least(results, select=lambda result: True):
     return min(found) if found else None
 
 
+def clock_hit(result):
+    return result["nodes"] in (["clk_n"], ["clk_p"])
+
+
 def flop_section(flop, high):
     parts = [heading(7, "Flip-flop rh_dfrbpq_1")]
     parts.append(
@@ -116,6 +120,8 @@ def flop_section(flop, high):
     rows = [(result["storage"], result["state"], hits_label(result), result["data"],
              charge(result["critical_fc"], high)) for result in flop["buffers"]]
     parts.append(table(("storage cell", "node levels", "node", "D", "critical charge (fC)"), rows) + "\n")
+    parts.append("A hit on clk_g, the NAND of CLK and RESET_B, with CLK low and D opposite to Q also "
+                 "writes the slave, at a lower charge than a hit on clk_p.\n")
     return parts
 
 
@@ -214,7 +220,7 @@ def write(hardened, reference, geometry, flop):
         ("least AC or BD pair critical charge, rh_dfrbpq_1",
          charge(least(flop["pairs"], lambda result: tuple(result["nodes"]) in same_value), high)),
         ("least node-pair critical charge, rh_dfrbpq_1", charge(least(flop["pairs"]), high)),
-        ("least buffer-node critical charge, rh_dfrbpq_1", charge(least(flop["buffers"]), high)),
+        ("least clk_n or clk_p critical charge, rh_dfrbpq_1", charge(least(flop["buffers"], clock_hit), high)),
         ("least single-node critical charge, sg13g2_dfrbp_1", charge(least(reference["singles"]), high)),
     ]
     parts.append("The table below collects the least critical charges (fC).\n")
