@@ -88,8 +88,9 @@ Only `SIGNOFF PASS` signs the library off. The make target fails whenever
 
 ## 6. Repository
 
-The repository is organized as follows. Only rh_dlhq_1 is drawn so far, and
-the folders that later parts fill are listed with what they hold now.
+The repository is organized as follows. rh_dlhq_1 and rh_dfrbpq_1 are drawn
+so far, and the folders that later parts fill are listed with what they hold
+now.
 
 | Folder          | Contents                                                 |
 |-----------------|----------------------------------------------------------|
@@ -102,6 +103,6 @@ the folders that later parts fill are listed with what they hold now.
 | `signoff/`      | Sign-off configuration, limits and list of open items    |
 | `tests/`        | Unit tests, with the inputs they read in `cases/`        |
 
-The files taken from elsewhere (`tests/fixtures/`) and the planted faults
-(`tests/faults/`) do not exist yet. The faults come with the first
-flip-flop, and the open items in `signoff/pending` name them.
+The planted faults are patches in `tests/faults/`, which signoff's faults
+check applies to a copy of the project. No test input is taken from
+elsewhere yet, so `tests/fixtures/` does not exist.
