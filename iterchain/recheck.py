@@ -44,7 +44,6 @@ POINTS   = ((0, 0), (0, 2), (1, 1), (2, 0))
 class Point:
     kind: str
     rising: int
-    index: tuple
     liberty: float
     slews: tuple
 
@@ -73,11 +72,11 @@ def liberty_points(path, cell):
             for rising, name in ((1, "rise_constraint"), (0, "fall_constraint")):
                 grid = table(arc.one(name))
                 for first, second in POINTS:
-                    points.append(Point(kind, rising, (first, second), grid.values[first][second],
+                    points.append(Point(kind, rising, grid.values[first][second],
                                         (grid.first[first], grid.second[second])))
         grid = table(timing(enable, cell.enable, "min_pulse_width").one("rise_constraint"))
         for index, slew in enumerate(grid.first):
-            points.append(Point("pulse", 1, (index,), grid.values[0][index], (slew,)))
+            points.append(Point("pulse", 1, grid.values[0][index], (slew,)))
     except (LibertyError, IndexError, KeyError) as error:
         raise CharacteriseError(f"{path}: no constraint tables of {cell.name} ({error})")
     return points
@@ -332,7 +331,7 @@ def main(argv=None):
 
     text = report(results)
     (Path(env["SIGNOFF_DIR"]) / "points.txt").write_text(text)
-    sys.stdout.write(text.replace("=", " "))
+    print(text, end="")
     print(f"constraint_misses = {misses(results)}")
     return 0
 

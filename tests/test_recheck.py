@@ -72,7 +72,7 @@ def test_tolerance_is_five_percent_or_two_ps():
 
 @pytest.mark.parametrize("kind, sign", [("setup", -1), ("hold", 1)])
 def test_data_edge_stands_off_the_closing_edge(kind, sign):
-    point = Point(kind, 1, (0, 2), 0.0, (0.0186, 2.5074))
+    point = Point(kind, 1, 0.0, (0.0186, 2.5074))
     gate, data, centre, _ = constraint_sources(point, 0.25, VDD)
     closing = half_points(gate, VDD / 2)[0]
     assert half_points(data, VDD / 2) == pytest.approx([centre])
@@ -82,7 +82,7 @@ def test_data_edge_stands_off_the_closing_edge(kind, sign):
 @pytest.mark.parametrize("slew", [0.0186, 0.51636, 2.5074])
 @pytest.mark.parametrize("width", [0.05, 0.7, 6.0])
 def test_pulse_is_width_wide_at_half_swing(slew, width):
-    point = Point("pulse", 1, (0,), 0.0, (slew,))
+    point = Point("pulse", 1, 0.0, (slew,))
     gate, data, since, _ = pulse_sources(point, width, 1, VDD)
     times = [time for time, _ in gate]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
@@ -94,7 +94,7 @@ def test_pulse_is_width_wide_at_half_swing(slew, width):
 
 def test_deck_holds_its_last_levels_past_the_stop():
     netlist = Netlist(Path("cell.spice"), "rh_dlhq_1", ("D", "GATE", "Q", "VDD", "VSS"), "", 29)
-    point = Point("hold", 0, (0, 0), 0.0, (0.0186, 0.0186))
+    point = Point("hold", 0, 0.0, (0.0186, 0.0186))
     gate, data, _, stop = constraint_sources(point, -0.05, VDD)
     text = deck(LATCH, netlist, Path("header.spice"), "case", gate, data, stop)
     assert re.search(r"^X0 d gate q vdd vss rh_dlhq_1$", text, re.MULTILINE)
