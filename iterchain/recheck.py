@@ -18,7 +18,8 @@ from iterchain.seu.spice import read_waves
 
 NS = 1e-9
 
-# Criteria of the characterisation method
+# Criteria of the characterisation method. These are own copies of the
+# characteriser's figures, so a fault in those is not shared by this check.
 PUSH_OUT = 1.10
 SETTLED  = 0.10
 SPAN     = 0.6
